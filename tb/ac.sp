@@ -1,0 +1,65 @@
+raklim small-signal gain, bandwidth and group delay
+.include $ROOT/spice/raklim.spice
+.include $ROOT/spice/la_core.spice
+.include $ROOT/tb/bias.inc
+.param vdd=1.8 vtt=1.0
+
+* supplies
+vvdd vdd 0 {vdd}
+vvtt vtt 0 {vtt}
+
+* 50 ohm sources at the termination level, differential ac drive
+vsp srcp 0 {vtt} ac 1
+vsn srcn 0 {vtt} ac -1
+rsp srcp inp 50
+rsn srcn inn 50
+
+* code 32, search idle
+vc5 code5 0 {vdd}
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+vclk cmp_clk 0 0
+vshort short 0 0
+
+xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
+cload outp outn 100f
+
+.control
+set num_threads=1
+op
+
+* tail margins, vds over vdsat, worst of the chain
+let margin = v(xdut.xcore.xs1.s1) - @m.xdut.xcore.xs1.xm1t.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = min(margin, v(xdut.xcore.xs1.s2) - @m.xdut.xcore.xs1.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs1.fp) - @m.xdut.xcore.xs1.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs2.s1) - @m.xdut.xcore.xs2.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs2.s2) - @m.xdut.xcore.xs2.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs2.fp) - @m.xdut.xcore.xs2.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs3.s1) - @m.xdut.xcore.xs3.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs3.s2) - @m.xdut.xcore.xs3.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.xs3.fp) - @m.xdut.xcore.xs3.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.f1p) - @m.xdut.xcore.xf1.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xcore.f2p) - @m.xdut.xcore.xf2.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.corep) - @m.xdut.xcore.xf3.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = min(margin, v(xdut.xdrv.s) - @m.xdut.xdrv.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_margin_mv = 1000 * margin
+print tail_margin_mv
+
+ac dec 50 1meg 20g
+let hd = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let hdb = db(hd)
+meas ac gain_db find hdb at=1meg
+let hcut = gain_db - 3
+meas ac bw_hz when hdb=hcut fall=1
+let bw_ghz = bw_hz / 1e9
+print bw_ghz
+let delay = -1 * deriv(cph(hd)) / (2 * pi)
+meas ac gd_max max delay from=1meg to=1g
+meas ac gd_min min delay from=1meg to=1g
+let gdv_ps = (gd_max - gd_min) * 1e12
+print gdv_ps
+.endc
+.end
