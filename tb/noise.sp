@@ -1,0 +1,41 @@
+raklim input-referred noise, integrated to 2 GHz
+.include $ROOT/spice/raklim.spice
+.include $ROOT/spice/la_core.spice
+.include $ROOT/tb/bias.inc
+.param vdd=1.8 vtt=1.0
+
+* supplies
+vvdd vdd 0 {vdd}
+vvtt vtt 0 {vtt}
+
+* differential source through 50 ohm, noiseless so only the amplifier's noise is counted
+vin drive 0 dc 0 ac 1
+esp srcp vtt drive 0 0.5
+esn srcn vtt drive 0 -0.5
+rsp srcp inp 50 noisy=0
+rsn srcn inn 50 noisy=0
+
+* code 32, search idle
+vc5 code5 0 {vdd}
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+vclk cmp_clk 0 0
+vshort short 0 0
+
+xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
+cload outp outn 100f
+
+.control
+set num_threads=1
+noise v(outp,outn) vin dec 20 1meg 2g
+setplot noise2
+
+* the source drives the pins through a 50 ohm divider, so the pins see half of it
+let vn_uvrms = 0.5e6 * inoise_total
+let out_uvrms = 1e6 * onoise_total
+print vn_uvrms out_uvrms
+.endc
+.end
