@@ -182,6 +182,20 @@ test deck-2 {a cell without one of the six resistors is refused} -body {
         [dict create xr1p 1 xr1n 1 xr2p 1 xr2n 1 xrfp 1 xrfn 1]
 } -returnCodes error -result {the cell has no resistor xr2n}
 
+# headroom
+
+test drop-1 {a set whose R1 and Rf drop more than the stack spares is skipped} -body {
+    set sets [stage::solve 5.97 0.6 1e-3 7.5e-3 {0.5 9} 0.17]
+    list [dict exists [lindex $sets 0] skip] [dict exists [lindex $sets 1] skip] \
+        [close_to [dict get [lindex $sets 1] rf] 300.0 1e-3]
+} -result {1 0 1}
+
+test drop-2 {without a drop limit no set is skipped for headroom} -body {
+    llength [lmap entry [stage::solve 5.97 0.6 1e-3 7.5e-3 {0.5 9}] {
+        if {[dict exists $entry skip]} {set entry} else continue
+    }]
+} -result 0
+
 # command line, as a child process
 
 test line-1 {the equations alone, without ngspice} -body {

@@ -17,7 +17,7 @@ namespace eval stage {
     variable grid 0.005
     variable resistors {xr1p xr1n xr2p xr2n xrfp xrfn}
     variable defaults [dict create \
-        i0 1m gm 7.5m ratios {0.5 0.75 1 1.5 2 3 4 5 6 8} band 2g \
+        i0 1m gm 7.5m ratios {0.5 0.75 1 1.5 2 3 4 5 6 8} band 2g drop Inf \
         vdd 1.8 cm 1.1 load 20f ibias 100u corner tt \
         cell spice/ch_stage.spice bias spice/la_bias.spice work build/stage \
         simulate yes]
@@ -39,9 +39,10 @@ proc stage::feedback {gain swing i0 gm ratio} {
     expr {$gain * ($swing + 2.0 * $k * $i0 / $gm) / ($gm * $swing * $k) - 1.0 / $gm}
 }
 
-# One dict per ratio. A set whose Rf is not positive gets the reason in skip
-# and is neither predicted nor simulated.
-proc stage::solve {gain swing i0 gm ratios} {
+# One dict per ratio. A set whose Rf is not positive, or whose R1 and Rf drop
+# more than the stack can spare, gets the reason in skip and is neither
+# predicted nor simulated.
+proc stage::solve {gain swing i0 gm ratios {drop Inf}} {
     set sets {}
     foreach ratio $ratios {
         lassign [loads $swing $i0 $ratio] r1 r2
@@ -49,6 +50,9 @@ proc stage::solve {gain swing i0 gm ratios} {
         set entry [dict create ratio $ratio r1 $r1 r2 $r2 rf $rf]
         if {!($rf > 0) || $rf == Inf} {
             dict set entry skip [format "Rf %.1f ohm is not physical" $rf]
+        } elseif {($r1 + $rf) * $i0 / 2.0 > $drop} {
+            dict set entry skip [format "R1 and Rf drop %.3f V, over the %.3f V the stack spares" \
+                [expr {($r1 + $rf) * $i0 / 2.0}] $drop]
         } else {
             dict set entry predicted [gain $ratio $r1 $rf $gm]
         }
@@ -187,6 +191,9 @@ proc stage::options {arguments} {
     foreach {name unit} {gain "linear V/V" swing "V peak to peak differential" \
             i0 A gm S band Hz vdd V cm V ibias A} {
         dict set options $name [positive $name [dict get $options $name] $unit]
+    }
+    if {[dict exists $given drop]} {
+        dict set options drop [positive drop [dict get $given drop] V]
     }
     if {[catch {number [dict get $options load]} load] || $load < 0} {
         error "--load must be a capacitance of zero or more, got [dict get $options load]"
@@ -454,6 +461,9 @@ proc stage::reproduce {options entry} {
     foreach name {gain swing i0 gm band} {
         lappend words --$name [dict get $text $name]
     }
+    if {[dict exists $given drop]} {
+        lappend words --drop [dict get $given drop]
+    }
     lappend words --ratios [dict get $entry ratio]
     foreach name {vdd cm load ibias corner cell bias work} {
         if {[dict exists $given $name]} {
@@ -467,11 +477,12 @@ proc stage::main {arguments} {
     variable root
     if {[catch {options $arguments} options]} {
         puts stderr "stage: $options"
-        puts stderr "usage: tclsh tools/stage.tcl --gain G --swing V ?--i0 A? ?--gm S? ?--ratios \"R2/R1 ...\"? ?--band Hz? ?--simulate no?"
+        puts stderr "usage: tclsh tools/stage.tcl --gain G --swing V ?--i0 A? ?--gm S? ?--ratios \"R2/R1 ...\"? ?--band Hz? ?--drop V? ?--simulate no?"
         return 1
     }
     set sets [solve [dict get $options gain] [dict get $options swing] \
-        [dict get $options i0] [dict get $options gm] [dict get $options ratios]]
+        [dict get $options i0] [dict get $options gm] [dict get $options ratios] \
+        [dict get $options drop]]
     set physical [lmap entry $sets {
         if {[dict exists $entry skip]} continue
         set entry
