@@ -6,7 +6,8 @@ xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2   ; 10x the bias diode, 1.0 mA, wide for a small vdsat
 
-* feedback resistors
+* feedback resistors, the flattest set within a 0.17 V drop of
+* make stage GAIN=5.97 SWING=0.6 DROP=0.17 RATIOS="0.5 1 2 4 6 9 12"
 xrfp fp xp sky130_fd_pr__res_generic_po w=2 l=12.1   ; rf 300 ohm, drop 0.15 V at tt
 xrfn fn xn sky130_fd_pr__res_generic_po w=2 l=12.1
 

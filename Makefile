@@ -1,0 +1,46 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+TEMP ?= 27
+SEED ?= 1
+
+.PHONY: all build stage sim cal offset-sweep test clean
+
+all: build
+
+build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice
+
+build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/stab/ch_stage_loop.spice: spice/ch_stage.spice tools/loop_break.tcl
+	tclsh tools/loop_break.tcl $< $@
+
+# candidate resistor sets of ch_stage, for example make stage GAIN=5.97 SWING=0.6 DROP=0.17
+stage:
+	tclsh tools/stage.tcl --gain "$(GAIN)" --swing "$(SWING)" \
+		$(if $(DROP),--drop "$(DROP)") $(if $(RATIOS),--ratios "$(RATIOS)")
+
+# ac and eye testbenches at the configured corner of that process nearest TEMP, run at TEMP
+sim: build
+	corner=$$(tclsh tools/corner.tcl "$(CORNER)" "$(TEMP)") && \
+		$(SIGNOFF) sim signoff/raklim.toml ac eye --corner $$corner --at temp=$(TEMP)
+
+# whole circuit at typical with one mismatch draw
+cal: build
+	tclsh tools/run_sample.tcl cal $(SEED)
+
+# untrimmed offset over 50 mismatch samples
+offset-sweep: build
+	$(SIGNOFF) sim signoff/raklim.toml offset --corner tt --samples 50
+
+test: build
+	tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@tail -n 1 build/tests.log
+
+clean:
+	rm -rf build

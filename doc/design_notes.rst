@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built: what failed,
+its cause and its fix. Figures come from schematic simulations through
+``signoff sim`` at the corner named, unless a note says otherwise.
+
+Group delay step from the offset low-pass
+-----------------------------------------
+
+The first raklim put rc_lpf (10 kohm and 1 pF a side) straight on outp and
+outn. The ac testbench gave 68 ps of group delay variation at tt against the
+25 ps limit, with the delay peaking near 10 MHz. A series R C on a node of
+resistance R0 is a pole-zero pair whose group delay step is R0 C, here about
+100 ohm times 1 pF. Only the capacitor matters, so a larger resistor cannot
+help. The low-pass is now fed by its own ls_follower from outp and outn, and
+the driver output sees only the follower's gate.
+
+Group delay step from the trim switches
+---------------------------------------
+
+With the sense path buffered, 39 ps remained, all of it in stage 1. The trim
+switches were 0.42/0.15 devices in triode. Above a few MHz the drain
+capacitance of each current cell is a short to ground, and the switch
+resistance then loads the stage-1 drains, which it does not do at DC. The
+switches are now 0.5/0.5 to 16/0.5, scaled with the bit, so they stay
+saturated and cascode their cells. The chain group delay variation at tt fell
+to 4.1 ps.
+
+Model bins of long pfets
+------------------------
+
+A trim cell drawn as one pfet_01v8 of w=2 l=4 nf=4 stopped ngspice with
+"Pclm is not positive", and w=4 l=4 nf=4 with a negative Vsat; other
+totals at l=4 jumped by a factor of ten in current between neighbouring bins.
+The kit bins these devices by total width. Every trim unit and every unit of
+the la_bias pmos diode is now its own 1/4 instance, which also gives each unit
+its own mismatch draw.
+
+Tail headroom at the slow corners
+---------------------------------
+
+The second pair's tail has 87 mV over Vdsat at tt, but -14 mV at ss_cold and
+-79 mV at ss_hot (tail_margin_mv of the ac testbench). The stack holds two
+lvt gate-source drops with body effect (the feedback follower alone drops
+0.72 V at tt) beside the R1 and Rf drops. The stage gain holds because the
+tail stays close to its current, and the gain, bandwidth and eye rows are met
+at both slow corners. The stage solver now skips resistor sets whose R1 and Rf
+drop more than a given budget (``--drop``), which is how the kept set was
+chosen. The margin itself is still short and stays listed.
+
+Stage gain below the equation
+-----------------------------
+
+For the kept set (R1 30 ohm, R2 270 ohm, Rf 300 ohm, gm 7.5 mS) the stage
+equation gives a gain of 5.97 and the simulation 3.96. The equation leaves out
+the follower, whose gain is near 0.8 with body effect, and the pairs' output
+conductance. ``make stage`` prints both columns, and the gain of the chain is
+taken from the ac testbench, never from the equation.
+
+Output swing at the slow cold corner
+------------------------------------
+
+With 100 ohm driver loads the eye testbench gave a swing of 311 mVppd at
+ss_cold, 4% over the 300 mVppd limit, because the PTAT bias falls with
+temperature. The loads are now 115 ohm.

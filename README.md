@@ -1,0 +1,109 @@
+# raklim
+
+raklim is a self-trimming CMOS limiting amplifier for the SKY130 process. It is
+the receive front end of a 2 Gb/s chip-to-chip lane: data enter through an on-die
+50 ohm termination to vtt, pass three Cherry-Hooper stages with source-follower
+feedback and level-shifting followers, and leave through a CML driver. The input
+offset is trimmed once at power-up by a 6-bit PMOS current-steering DAC on the
+stage-1 drains, set by a successive-approximation search in SystemVerilog that
+reads a StrongARM comparator behind an RC low-pass on the output. The path has
+no offset-cancellation loop, so its group delay is flat down to DC.
+
+```
+   vtt                         la_core
+    |      +------------------------------------------------------+
+  2x50R    |                                                      |
+inp/inn -+-+-> ch_stage -> ls_follower -> ch_stage -> ls_follower -> ch_stage -> ls_follower -+-> cml_driver -> outp/outn
+   rx_term |    (1) ^                                                                          |                 100 fF
+   short   |        | xn/xp                                                                    |                   |
+           |    trim_dac <-- code5..0 --+                                                     +---------------+   |
+           |                            |                                                                     |   |
+           +---------- short ---------- raklim_cal (SystemVerilog) <-- dec -- strongarm <-- rc_lpf <-- ls_follower
+                                         clk 100 MHz, rst_n          cmp_clk ^
+  ibias (100 uA, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink), vbp (trim_dac)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Cells
+
+Every leaf is a hand-written SPICE subcircuit in its own file under `spice/`.
+`la_core` (three stages and three followers, the core to be drawn) and `raklim`
+(every analog block) are netlists of instances only.
+
+| Cell | Ports | Function |
+|---|---|---|
+| rx_term | vdd vss vtt inp inn short | 50 ohm from each input to vtt, transmission gate across the inputs |
+| ch_stage | vdd vss inp inn outp outn xp xn vbn | Cherry-Hooper stage with follower feedback |
+| ls_follower | vdd vss inp inn outp outn vbn | level-shifting source followers |
+| cml_driver | vdd vss inp inn outp outn vbn | differential pair with poly loads |
+| trim_dac | vdd vss vbp code5 .. code0 outp outn | 6-bit binary PMOS current-steering DAC |
+| rc_lpf | vss inp inn outp outn | series res_high_po and MIM capacitor a side |
+| strongarm | vdd vss inp inn clk dec | StrongARM latch with a NAND set-reset latch |
+| la_bias | vdd vss ibias vbn vbp | NMOS mirror of the bench current, PMOS leg for the DAC |
+
+The ports of raklim are vdd, vss, vtt, inp, inn, outp, outn, ibias, code5 to
+code0, cmp_clk, short and dec. trim_dac outp is wired to stage-1 xn, so raising
+the code raises v(outp) - v(outn). The offset sense path takes its own
+ls_follower, so the low-pass capacitors stay off the signal path.
+
+The search logic `rtl/raklim_cal.sv` holds the code at 32 in reset, then sets
+each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
+to read dec, and the trial bit is cleared when dec is 1. The inputs are shorted
+from reset release until done rises, about 52 clocks later.
+
+## Use
+
+signoff, the project's sign-off command, is a tool this project needs. It is
+installed on the machine image with ngspice 45 (with d_cosim), Icarus Verilog 13
+and the sky130A kit under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
+
+On a fresh machine, two commands do all of the set-up and run the main job and
+the tests:
+
+    make sim CORNER=tt TEMP=27
+    make test
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make stage GAIN=5.97 SWING=0.6 DROP=0.17` | candidate (Rf, R2/R1) sets of ch_stage with their simulated gain, bandwidth and group delay variation; marks the flattest (optional `RATIOS="0.5 1 2"`) |
+| `make sim CORNER=ss TEMP=105` | ac and eye testbenches at the configured corner of that process nearest TEMP, run at TEMP |
+| `make cal SEED=3` | whole circuit at tt with one mismatch draw: untrimmed offset, final code, residual offset, bit errors |
+| `make offset-sweep` | untrimmed offset over 50 mismatch samples |
+| `make test` | builds the logic and the loop-break cell, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` |
+
+`make cal` draws its sample with ngspice's own seed outside signoff, so its
+sample 3 is not the die of signoff's sample 3.
+
+## Testbenches
+
+The decks are plain ngspice under `tb/`. Every source is 50 ohm with its common
+mode at vtt, the supply is `{vdd}`, outputs carry the 100 fF load and the real
+offset-sense path, and the bias current is a PTAT voltage (50 mV at 27 C) over a
+res_high_po resistor (`tb/bias.inc`).
+
+| Bench | Figures |
+|---|---|
+| ac | gain_db, bw_ghz, gdv_ps (1 MHz to 1 GHz), tail_margin_mv (smallest Vds over Vdsat of every tail and sink) |
+| stab | phase_margin_deg, worst of the three stages opened at the follower gates, and loop_peak_db; 180 degrees when the loop gain stays under 0 dB |
+| noise | vn_uvrms referred to the pins, integrated to 2 GHz, an estimate from .noise |
+| eye | swing_mvppd, eye_pct and bit_errors of PRBS7 at 10 mVppd, bit_ps 500 by default |
+| dac | step_mv, the signed largest step between adjacent codes referred to the pins |
+| cmp | offset_mv, the signed offset of one comparator sample |
+| cal | offset_untrimmed_mv, final_code, offset_residual_mv, bit_errors and idd_ma of the whole circuit with the logic through d_cosim |
+| offset | offset_mv at code 32, for the 50-sample sweep |
+
+`tools/eye_measure.tcl` measures the eye and the bit errors from the waveform
+that the eye and cal testbenches write. `tools/stage.tcl` is the stage solver.
+`tools/loop_break.tcl` writes `build/stab/ch_stage_loop.spice`, a copy of
+ch_stage with an AC source at each follower gate, for the stab testbench.
+
+## Status
+
+RESULTS_STATUS
