@@ -2,6 +2,7 @@ raklim eye, prbs7 of 10 mVppd at the input pins
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
+.include $ROOT/tb/idle.inc
 .include $ROOT/tb/prbs.inc
 .param vdd=1.8 vtt=1.0 bit_ps=500
 .param start_ns={127 * bit_ps * 1e-3} stop_ns={254 * bit_ps * 1e-3 + 2}
@@ -18,16 +19,6 @@ bsp srcp 0 v = v(vtt) + 0.005 * (2 * v(prbs) - 1)
 bsn srcn 0 v = v(vtt) - 0.005 * (2 * v(prbs) - 1)
 rsp srcp inp 50
 rsn srcn inn 50
-
-* code 32, search idle
-vc5 code5 0 {vdd}
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-vclk cmp_clk 0 0
-vshort short 0 0
 
 xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f

@@ -2,6 +2,7 @@ raklim input-referred noise, integrated to 2 GHz
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
+.include $ROOT/tb/idle.inc
 .param vdd=1.8 vtt=1.0
 
 * supplies
@@ -14,16 +15,6 @@ esp srcp vtt drive 0 0.5
 esn srcn vtt drive 0 -0.5
 rsp srcp inp 50 noisy=0
 rsn srcn inn 50 noisy=0
-
-* code 32, search idle
-vc5 code5 0 {vdd}
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-vclk cmp_clk 0 0
-vshort short 0 0
 
 xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f
