@@ -112,6 +112,15 @@ while the first cut was simulated and are kept here in the same form.
      - moderate
      - After the first code the sweep window follows the last two nulls.
      - dac testbench run time
+   * - 14
+     - The untrimmed offset sigma over 50 samples is 3.81 mV against the
+       3.7 mV budget, so the +-12.2 mV trim range covers 3.2 sigma, not 3.4.
+     - moderate
+     - Not fixed in the first cut. All 50 samples lie inside the range. A
+       larger stage-1 pair is the fix, at some cost in bandwidth, since the
+       three stages share one cell.
+     - ``make offset-sweep``; offset_untrimmed and offset_residual over 8
+       samples (cal testbench)
 
 Untrimmed offset over 50 samples
 --------------------------------
@@ -119,4 +128,8 @@ Untrimmed offset over 50 samples
 ``make offset-sweep`` runs the offset testbench at tt over 50 mismatch samples.
 The result of its last run is recorded here.
 
-RESULT_OFFSET_SWEEP
+The run on the first cut (schematic, tt, samples 1 to 50 of ``signoff sim``)
+gave a mean of -0.61 mV and a sigma of 3.81 mV, from -9.02 mV to +6.50 mV.
+Every sample lies inside the trim range of +-12.2 mV at tt, which is 3.2 sigma.
+The sigma is 3% over the 3.7 mV budget of the plan. The stage-1 pair alone
+accounts for about 3.2 mV of it.

@@ -39,6 +39,7 @@ let margin = min(margin, v(xdut.xdrv.s) - @m.xdut.xdrv.xmt.msky130_fd_pr__nfet_0
 let tail_margin_mv = 1000 * margin
 print tail_margin_mv
 
+save outp outn inp inn
 ac dec 50 1meg 20g
 let hd = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let hdb = db(hd)

@@ -39,6 +39,7 @@ let width = 0.025
 
 * input at which the output crosses zero, for every code; after the first code
 * the window follows the last two crossings, to keep the sweeps short
+save outp outn inp inn
 while index < 64
   alterparam trim_code = $&index
   reset

@@ -21,6 +21,7 @@ cload outp outn 100f
 
 .control
 set num_threads=1
+save outp outn inp inn
 dc vin -80m 80m 1m
 let pins = v(inp) - v(inn)
 let out = v(outp) - v(outn)

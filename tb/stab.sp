@@ -40,6 +40,7 @@ xlpf 0 bufp bufn sensep sensen rc_lpf
 .control
 set num_threads=1
 op
+save xs1.tp xs1.tn xs1.tpb xs1.tnb xs2.tp xs2.tn xs2.tpb xs2.tnb xs3.tp xs3.tn xs3.tpb xs3.tnb
 
 * the sweep stops at 20 GHz, where the follower gate capacitance starts to load the tap and voltage injection reads high
 
