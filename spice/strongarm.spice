@@ -1,3 +1,4 @@
+* strongarm comparator with set-reset latch
 .subckt strongarm vdd vss inp inn clk dec
 
 * tail
@@ -46,5 +47,12 @@ xrp1 decb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xrp2 decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn1 decb resetb rn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn2 rn dec vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, estimates
+cwdp dp vss 2f
+cwdn dn vss 2f
+cwon on vss 2f
+cwop op vss 2f
+cwdec dec vss 3f
 
 .ends strongarm
