@@ -64,3 +64,22 @@ Output swing at the slow cold corner
 With 100 ohm driver loads the eye testbench gave a swing of 311 mVppd at
 ss_cold, 4% over the 300 mVppd limit, because the PTAT bias falls with
 temperature. The loads are now 115 ohm.
+
+Reversed trim hook-up meets the step row
+----------------------------------------
+
+With the trim DAC wired to stage 1 the wrong way round, the dac testbench
+printed steps of -0.31 to -0.48 mV over the corners, and the dac_step row
+(at most 0.6 mV) passed. The sign is right, but a lone maximum cannot reject a
+negative figure smaller than the limit. The planted fault of the reversed
+hook-up is now aimed at function_tt. With it planted, the cal testbench at tt
+ends the search at code 63 and counts 64 bit errors.
+
+Residual offset beyond the ramp
+-------------------------------
+
+In that faulted run the output never crossed zero during the +-3 mV residual
+ramp, the residual measure failed, and signoff voided the whole run, bit
+errors included. Both offset measures of the cal testbench are now allowed to
+fail, and their figures are printed only when the crossing was found, so the
+other figures of the run still count and the offset rows go unmeasured.

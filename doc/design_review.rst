@@ -55,8 +55,12 @@ while the first cut was simulated and are kept here in the same form.
        rails the code and half of the data bits are wrong.
      - serious
      - trim_dac outp goes to stage-1 xn in raklim. The dac testbench prints the
-       signed step, negative for a reversed hook-up.
-     - dac_step row; planted fault tests/faults/reversed_trim.patch
+       signed step, negative for a reversed hook-up (-0.31 to -0.48 mV over the
+       corners with the fault planted). The locked dac_step row is a lone
+       maximum of 0.6 mV, which such a step meets, so the row alone does not
+       catch the reversal (finding 15).
+     - planted fault tests/faults/reversed_trim.patch against function_tt;
+       step_mv of the dac testbench, read by hand
    * - 6
      - A termination to vdd draws 8 mA that the budget left out.
      - moderate
@@ -121,6 +125,18 @@ while the first cut was simulated and are kept here in the same form.
        three stages share one cell.
      - ``make offset-sweep``; offset_untrimmed and offset_residual over 8
        samples (cal testbench)
+   * - 15
+     - The plan expected a negative dac step to fail the dac_step row. The row
+       has a lone maximum, and signoff fails a negative figure only when its
+       magnitude is over the limit, so a reversed hook-up with steps of
+       -0.31 to -0.48 mV passes dac_step.
+     - serious
+     - The reversed-trim fault is aimed at function_tt. With it planted, the
+       search rails the code at 63, the residual offset lies beyond the
+       +-3 mV ramp and 64 of 127 bits are wrong at tt. The dac testbench still
+       prints the signed step, so the reversal shows there as a negative
+       figure.
+     - planted fault tests/faults/reversed_trim.patch against function_tt
 
 Untrimmed offset over 50 samples
 --------------------------------

@@ -42,10 +42,23 @@ let out = v(outp) - v(outn)
 let pins = v(inp) - v(inn)
 
 * offsets: the input at which the output crosses zero, before and after the search
+* an offset beyond a ramp leaves its measure failed and its figure unprinted
+let untrimmed = 1
+let residual = 1
 meas tran untrimmed find pins when out=0 cross=1 from=80n to=280n
 meas tran residual find pins when out=0 cross=1 from=870n to=970n
-let offset_untrimmed_mv = 1000 * untrimmed
-let offset_residual_mv = 1000 * abs(residual)
+if abs(untrimmed) < 0.5
+  let offset_untrimmed_mv = 1000 * untrimmed
+  print offset_untrimmed_mv
+else
+  echo untrimmed offset beyond the +-25 mV ramp
+end
+if abs(residual) < 0.5
+  let offset_residual_mv = 1000 * abs(residual)
+  print offset_residual_mv
+else
+  echo residual offset beyond the +-3 mV ramp
+end
 
 * final code
 meas tran bit5 find v(code5) at=960n
@@ -65,7 +78,7 @@ meas tran ivdd avg vvdd#branch from=$&judged_from to=$&judged_to
 meas tran ivtt avg vvtt#branch from=$&judged_from to=$&judged_to
 let idd_ma = -1000 * (ivdd + ivtt)
 
-print offset_untrimmed_mv offset_residual_mv final_code search_done idd_ma
+print final_code search_done idd_ma
 wrdata cal.txt out
 echo bit_ps $&bit_ps > cal.par
 echo start_ns $&start_ns >> cal.par

@@ -25,7 +25,41 @@ inp/inn -+-+-> ch_stage -> ls_follower -> ch_stage -> ls_follower -> ch_stage ->
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet, and the
+real-number model is not built). They are the figures of `signoff run
+signoff/raklim.toml` as `make test` runs it from `.ci/run` on a fresh clone,
+in `build/signoff/raklim/spec/table.md`. The corners are those of the locked
+limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, resistors and capacitors
+high), ss_hot (1.71 V, 105 C, high) and ff_cold (1.89 V, -20 C, low).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Differential gain | at least 30 dB | 36.0 | 33.1 | 35.3 | 32.4 | met |
+| -3 dB bandwidth | at least 1.5 GHz | 2.05 | 1.77 | 1.64 | 2.44 | met |
+| Group delay variation, 1 MHz to 1 GHz | at most 25 ps | 4.4 | 6.4 | 8.5 | 3.5 | met |
+| Phase margin of the follower loops | at least 45 deg | 180 | 180 | 180 | 180 | met, loop gain under 0 dB |
+| Output swing, 2 Gb/s PRBS7 of 10 mVppd | at least 300 mVppd | 478 | 355 | 501 | 326 | met |
+| Vertical eye, 2 Gb/s | at least 70 % | 99.9 | 99.8 | 99.7 | 99.9 | met |
+| Vertical eye, 2.5 Gb/s (stretch) | at least 50 % | 99.7 | 99.4 | 99.0 | 99.8 | met |
+| Noise at the pins to 2 GHz, from .noise (stretch) | at most 400 uVrms | 177 | 167 | 201 | 166 | met |
+| Largest trim step at the pins | at most 0.6 mV | 0.39 | 0.31 | 0.48 | 0.35 | met |
+| Bit errors after the power-up trim, whole circuit | 0 | 0 | 0 | 0 | 0 | met |
+| Supply current, vdd and vtt | at most 24 mA | 12.3 | | | | met |
+
+| Row at tt over mismatch | Limit | Figure | Status |
+|---|---|---|---|
+| Comparator offset, sigma of 20 samples | at most 3 mV | 2.02 mV | met |
+| Residual offset after the trim, 8 samples | at most 1 mV | 0.015 to 0.31 mV | met |
+| Offset before the trim, 8 samples (reported) | none | -12.0 to +4.8 mV | reported |
+
+The smallest tail margin (Vds over Vdsat) printed by the ac testbench is 86 mV
+at tt, but negative at ss_cold (-14 mV) and ss_hot (-80 mV). The 50-sample
+sweep of the untrimmed offset is recorded in `doc/design_review.rst`.
+
+The whole signoff run took 11 minutes 46 seconds of wall time and 64 CPU
+minutes on 8 cores, the planted fault included. The longest testbench is cal,
+the whole circuit, at 3.6 CPU minutes a run (user time of `signoff sim
+signoff/raklim.toml cal --corner tt --samples 0`, 1.1 us of simulated time).
 
 ## Cells
 
@@ -106,4 +140,12 @@ ch_stage with an AC source at each follower gate, for the stab testbench.
 
 ## Status
 
-RESULTS_STATUS
+The run ends in `SIGNOFF OPEN`: every transistor row above is met, and what
+is not built yet is listed in `signoff/pending` with its reason. That list
+holds the real-number model and its bandwidth row, the logic testbench and
+reset test, the OpenROAD flow of the search logic, the drawn core, the
+datasheet, and the planted faults that come with those parts. One planted
+circuit fault is in place: `tests/faults/reversed_trim.patch` wires the trim
+DAC to stage 1 the wrong way round, and signoff checks that function_tt then
+fails. Design failures met so far are in `doc/design_notes.rst`, and the review
+table of the plan and the first cut is in `doc/design_review.rst`.
