@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Picks the configured corner for a process (or a corner name) and a temperature:
-# of the corners of that process, the one whose own temperature is nearest.
-# usage: tclsh tools/corner.tcl CORNER TEMP [LIMITS_TOML]
 
 proc corners {path} {
     set channel [open $path]
@@ -34,6 +31,7 @@ if {[catch {corners $path} known] || [llength $known] == 0} {
     exit 2
 }
 
+# of the corners of that process, the one whose own temperature is nearest
 set best {}
 foreach corner $known {
     lassign $corner name process corner_temp

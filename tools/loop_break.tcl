@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes ch_stage_loop: ch_stage with a series ac source at each feedback
-# follower gate, so the stab testbench can open one stage's loop at a time.
-# usage: tclsh tools/loop_break.tcl spice/ch_stage.spice build/stab/ch_stage_loop.spice
 
 if {[llength $argv] != 2} {
     puts stderr "usage: loop_break.tcl CH_STAGE_SPICE OUTPUT"
@@ -16,6 +13,7 @@ if {[catch {open $source} channel]} {
 set text [read $channel]
 close $channel
 
+# a series ac source at each follower gate opens the stage's loop for the stab testbench
 set gates {xm5 tp tpb xm6 tn tnb}
 set found 0
 set lines {}

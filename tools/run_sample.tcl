@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs one testbench deck at the typical corner with one mismatch sample drawn
-# by ngspice's own seed, outside signoff, and prints its figures.
-# usage: tclsh tools/run_sample.tcl BENCH SEED
-# The draw follows ngspice's seed and the netlist order here, so sample N is
-# not the same die as signoff's sample N.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv bench seed
@@ -38,6 +33,8 @@ set body [string map [list "\$ROOT/build/raklim_cal.vvp" ./raklim_cal.vvp "\$ROO
 set body [join [lrange [split $body \n] 1 end] \n]
 regsub -all -line {^\.end\s*$} $body "" body
 
+# the draw follows ngspice's seed and this netlist's order, so seed N is not
+# the die of signoff's sample N
 set lines [list "* $bench at tt, mismatch seed $seed" \
     ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm" \
     ".option seed=$seed" ".temp 27" ".param vdd=1.8 vtt=1.0" \
