@@ -26,21 +26,41 @@ if {[file exists $logic]} {
     file link -symbolic [file join $folder raklim_cal.vvp] $logic
 }
 
-set channel [open $deck]
-set body [read $channel]
-close $channel
-set body [string map [list "\$ROOT/build/raklim_cal.vvp" ./raklim_cal.vvp "\$ROOT" $root] $body]
+# the project's own includes are read in, as ngspice would not expand $ROOT in them
+proc inline {path root} {
+    global inlined
+    lappend inlined [file normalize $path]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "\$ROOT/build/raklim_cal.vvp" ./raklim_cal.vvp "\$ROOT" $root] $text]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> included]
+                && [string first $root [file normalize $included]] == 0} {
+            lappend lines [inline $included $root]
+        } else {
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
+set inlined {}
+set body [inline $deck $root]
 set body [join [lrange [split $body \n] 1 end] \n]
 regsub -all -line {^\.end\s*$} $body "" body
 
-# the draw follows ngspice's seed and this netlist's order, so seed N is not
-# the die of signoff's sample N
+# the draw follows ngspice's seed and the order of this netlist, so it matches
+# signoff's sample N only while both netlists keep the same order
 set lines [list "* $bench at tt, mismatch seed $seed" \
     ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm" \
     ".option seed=$seed" ".temp 27" ".param vdd=1.8 vtt=1.0" \
     ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 foreach cell [lsort [glob [file join $root spice *.spice]]] {
-    lappend lines ".include $cell"
+    if {[file normalize $cell] ni $inlined} {
+        lappend lines ".include $cell"
+    }
 }
 set channel [open [file join $folder run.sp] w]
 puts $channel [join $lines \n]
