@@ -56,8 +56,9 @@ The smallest tail margin (Vds over Vdsat) printed by the ac testbench is 86 mV
 at tt, but negative at ss_cold (-14 mV) and ss_hot (-80 mV). The 50-sample
 sweep of the untrimmed offset is recorded in `doc/design_review.rst`.
 
-The whole signoff run took 11 minutes 46 seconds of wall time and 64 CPU
-minutes on 8 cores, the planted fault included. The longest testbench is cal,
+`.ci/run` on a fresh clone took 11 minutes 41 seconds of wall time and
+54 CPU minutes on 8 cores, of which the spec check took 487 s and the planted
+fault 210 s. The longest testbench is cal,
 the whole circuit, at 3.6 CPU minutes a run (user time of `signoff sim
 signoff/raklim.toml cal --corner tt --samples 0`, 1.1 us of simulated time).
 
