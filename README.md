@@ -10,19 +10,17 @@ reads a StrongARM comparator behind an RC low-pass on the output. The path has
 no offset-cancellation loop, so its group delay is flat down to DC.
 
 ```
-   vtt                         la_core
-    |      +------------------------------------------------------+
-  2x50R    |                                                      |
-inp/inn -+-+-> ch_stage -> ls_follower -> ch_stage -> ls_follower -> ch_stage -> ls_follower -+-> cml_driver -> outp/outn
-   rx_term |    (1) ^                                                                          |                 100 fF
-   short   |        | xn/xp                                                                    |                   |
-           |    trim_dac <-- code5..0 --+                                                     +---------------+   |
-           |                            |                                                                     |   |
-           +---------- short ---------- raklim_cal (SystemVerilog) <-- dec -- strongarm <-- rc_lpf <-- ls_follower
-                                         clk 100 MHz, rst_n          cmp_clk ^
-  ibias (100 uA, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink), vbp (trim_dac)
+  vtt
+   |  rx_term: 2 x 50R, short              la_core
+ inp/inn --+--> ch_stage -> ls_follower -> ch_stage -> ls_follower -> ch_stage -> ls_follower --> cml_driver --> outp/outn
+              (1) ^ xn/xp                                                                                   |       100 fF
+                  |                                                                                         |
+              trim_dac <-- code5..0 --+                                                                     v
+                                      |                                                               ls_follower
+                                 raklim_cal  <-- dec -- strongarm <-- rc_lpf <--------------------------------+
+        short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
+ ibias (100 uA, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink), vbp (trim_dac)
 ```
-
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet, and the
@@ -58,9 +56,9 @@ sweep of the untrimmed offset is recorded in `doc/design_review.rst`.
 
 `.ci/run` on a fresh clone took 11 minutes 41 seconds of wall time and
 54 CPU minutes on 8 cores, of which the spec check took 487 s and the planted
-fault 210 s. The longest testbench is cal,
-the whole circuit, at 3.6 CPU minutes a run (user time of `signoff sim
-signoff/raklim.toml cal --corner tt --samples 0`, 1.1 us of simulated time).
+fault 210 s. The longest testbench is cal, the whole circuit, at 3.6 CPU
+minutes a run (user time of `signoff sim signoff/raklim.toml cal --corner tt
+--samples 0`, 1.1 us of simulated time).
 
 ## Cells
 
