@@ -21,6 +21,7 @@ no offset-cancellation loop, so its group delay is flat down to DC.
         short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
  ibias (100 uA, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink), vbp (trim_dac)
 ```
+
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet, and the
