@@ -83,3 +83,23 @@ ramp, the residual measure failed, and signoff voided the whole run, bit
 errors included. Both offset measures of the cal testbench are now allowed to
 fail, and their figures are printed only when the crossing was found, so the
 other figures of the run still count and the offset rows go unmeasured.
+
+Comparator offset set by the latch
+----------------------------------
+
+The first StrongARM had a strong tail, and its offset sigma was about 7 mV
+against the 3 mV row. With the input common mode near 1.65 V, the pair drains
+followed the tail node into triode within 0.3 ns, so the pair gave no gain
+ahead of the latch and the latch nfets set the offset. The tail is now weak
+(2/0.5) and each pair drain carries about 100 fF of nfet capacitance, which
+cut the latch share to about a quarter. The cmp testbench now gives a sigma of
+2.02 mV over 20 samples at tt.
+
+Comparator output glitch
+------------------------
+
+Early in evaluation both latch outputs dip to about 0.8 V before they part,
+which pulled dec briefly to 1.0 V, and the set-reset latch loaded the two
+outputs differently depending on the state it held. Two inverters now stand
+on each side between the latch and the set-reset latch. The first switches
+near 0.6 V, below the dip, and both sides see the same load.
