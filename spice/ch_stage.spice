@@ -28,13 +28,4 @@ xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 p
 xm5t fp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; 0.12 mA on top of the 0.42 to 0.45 mA that rf carries
 xm6t fn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* wire loads, estimates
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwfp fp vss 3f
-cwfn fn vss 3f
-cwtp tp vss 3f
-cwtn tn vss 3f
-cwop outp vss 8f
-cwon outn vss 8f
 .ends

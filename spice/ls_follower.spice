@@ -6,7 +6,4 @@ xm2 vdd inn outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25
 xm1t outp vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; 4x the bias diode, 0.4 mA a side
 xm2t outn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* wire loads, estimates
-cwop outp vss 8f
-cwon outn vss 8f
 .ends

@@ -1,9 +1,9 @@
 * raklim limiting amplifier
-.subckt raklim vdd vss vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec
+.subckt raklim vdd vss vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec
 xterm vdd vss vtt inp inn short rx_term
 xcore vdd vss inp inn corep coren x1p x1n vbn la_core
 xdrv vdd vss corep coren outp outn vbn cml_driver
-xbias vdd vss ibias vbn vbp la_bias
+xbias vdd vss ibias itrim vbn vbp la_bias
 
 * trim on the stage-1 drains: dac outp to xn raises v(outp) - v(outn) with the code
 xdac vdd vss vbp code5 code4 code3 code2 code1 code0 x1n x1p trim_dac

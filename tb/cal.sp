@@ -28,7 +28,7 @@ bsn srcn 0 v = v(vtt) - 0.5 * v(ramp) - 0.005 * (2 * v(prbs) - 1) * v(enable)
 rsp srcp inp 50
 rsn srcn inn 50
 
-xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
+xdut vdd 0 vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f
 
 .control

@@ -25,7 +25,7 @@ vc0 code0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vclk cmp_clk 0 0
 vshort short 0 0
 
-xdut vdd 0 vtt inp inn outp outn ibias code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
+xdut vdd 0 vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f
 
 .control

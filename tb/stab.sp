@@ -31,7 +31,7 @@ xf2 vdd 0 s2p s2n f2p f2n vbn ls_follower
 xs3 vdd 0 f2p f2n s3p s3n x3p x3n vbn ch_stage_loop
 xf3 vdd 0 s3p s3n corep coren vbn ls_follower
 xdrv vdd 0 corep coren outp outn vbn cml_driver
-xbias vdd 0 ibias vbn vbp la_bias
+xbias vdd 0 ibias itrim vbn vbp la_bias
 xdac vdd 0 vbp code5 code4 code3 code2 code1 code0 x1n x1p trim_dac
 cload outp outn 100f
 xsense vdd 0 outp outn bufp bufn vbn ls_follower
