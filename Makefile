@@ -8,14 +8,15 @@ SEED ?= 1
 
 all: build
 
-build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice
+build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice
 
 build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-build/stab/ch_stage_loop.spice: spice/ch_stage.spice tools/loop_break.tcl
-	tclsh tools/loop_break.tcl $< $@
+build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice &: \
+		spice/ch_stage.spice spice/la_core.spice spice/raklim.spice tools/loop_break.tcl
+	tclsh tools/loop_break.tcl spice/ch_stage.spice spice/la_core.spice spice/raklim.spice build/stab
 
 # candidate resistor sets of ch_stage, for example make stage GAIN=5.97 SWING=0.6 DROP=0.17
 stage:
@@ -41,6 +42,17 @@ test: build
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/tests.log
+
+# la_core drawn in Magic from the kit's generators, then signed off
+.PHONY: layout
+layout: build/layout/la_core.gds
+	$(SIGNOFF) run signoff/la_core.toml
+
+# Magic exits 0 when the script fails, so a stale GDS is removed first
+build/layout/la_core.gds: layout/la_core.tcl layout/rows.tcl spice/ch_stage.spice spice/ls_follower.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/la_core.tcl </dev/null
+	test -s $@
 
 clean:
 	rm -rf build

@@ -2,30 +2,29 @@
 .subckt ch_stage vdd vss inp inn outp outn xp xn vbn
 
 * input pair
-xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; w l of 6 um2 keeps the untrimmed offset in budget, moderate inversion at 0.5 mA
-xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2   ; 10x the bias diode, 0.92 mA at tt, wide for a small vdsat
+xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   ; w l of 15 um2 for the untrimmed offset, near weak inversion for gm/I, 9.0 mS at 0.47 mA
+xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 10x the bias diode, 0.94 mA at tt, low density so vdsat stays near 80 mV
 
-* feedback resistors, the flattest set within a 0.17 V drop of
-* make stage GAIN=5.97 SWING=0.6 DROP=0.17 RATIOS="0.5 1 2 4 6 9 12"
-xrfp fp xp sky130_fd_pr__res_generic_po w=2 l=12.1   ; rf 300 ohm, drop 0.13 V at tt
-xrfn fn xn sky130_fd_pr__res_generic_po w=2 l=12.1
+* feedback and load resistors, traded for bandwidth against the gain at fs_cold
+xrfp fp xp sky130_fd_pr__res_generic_po w=2 l=11.29   ; rf 280 ohm, 0.11 V drop at tt, 0.15 V at ss_hot
+xrfn fn xn sky130_fd_pr__res_generic_po w=2 l=11.29
 
 * second pair
-xm3 outp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; same as the input pair, equal currents
-xm4 outn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm3t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2   ; 0.92 mA at tt
+xm3 outp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   ; narrower than the input pair, xp carries its gate
+xm4 outn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xm3t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 0.94 mA at tt, as the first tail
 
-* loads, r1 + r2 = 300 ohm for 0.6 vppd
-xr1p vdd tp sky130_fd_pr__res_generic_po w=2 l=1.21   ; r1 30 ohm
-xr2p tp outp sky130_fd_pr__res_generic_po w=2 l=10.9   ; r2 270 ohm
-xr1n vdd tn sky130_fd_pr__res_generic_po w=2 l=1.21
-xr2n tn outn sky130_fd_pr__res_generic_po w=2 l=10.9
+* loads
+xr1p vdd tp sky130_fd_pr__res_generic_po w=2 l=4.23   ; r1 105 ohm, sets the follower loop gain near 0.6
+xr2p tp outp sky130_fd_pr__res_generic_po w=2 l=8.27   ; r2 205 ohm, r1 + r2 drop 0.15 V at tt
+xr1n vdd tn sky130_fd_pr__res_generic_po w=2 l=4.23
+xr2n tn outn sky130_fd_pr__res_generic_po w=2 l=8.27
 
 * feedback followers
-xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; wide to trim the vgs that the stack has to carry
-xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xm5t fp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; 0.12 mA on top of the 0.42 to 0.45 mA that rf carries
-xm6t fn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   ; wide to trim the vgs that the stack carries, 0.65 V at tt
+xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xm5t fp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; 63 uA on top of the 0.40 mA that rf carries
+xm6t fn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 .ends

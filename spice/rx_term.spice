@@ -4,13 +4,12 @@
 xrp inp vtt sky130_fd_pr__res_generic_po w=4 l=4.09   ; 50 ohm to the termination supply
 xrn inn vtt sky130_fd_pr__res_generic_po w=4 l=4.09
 
-* transmission gate across the inputs
-xmn inp short inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; about 100 ohm at a 1.0 V common mode
-xmp inp shortb inn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; twice the nfet for the weaker pmos mobility
-
-* inverter
-xmin shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, it drives one gate at 100 mhz at most
-xmip shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* input short
+* The 3.3 V native device keeps at least 0.75 V of overdrive at mid-rail with its body at
+* vss; an lvt device with its body at vtt needs three times the width and six times the
+* capacitance. Keep l at 0.5, because the model's threshold climbs steeply with length
+* and at 0.6 the on-resistance nearly doubles. vdd is unused but stays in the port list.
+xms inp short inn vss sky130_fd_pr__nfet_03v3_nvt w=740 l=0.5 nf=37 ad=110.2 as=110.2 pd=771.02 ps=771.02   ; 5.0 ohm at ss_hot, the worst corner, and 300 fF a pin when open
 
 * wire loads, estimates
 cwip inp vss 10f

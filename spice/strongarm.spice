@@ -2,22 +2,22 @@
 .subckt strongarm vdd vss inp inn clk dec
 
 * tail
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak on purpose, for pair gain ahead of the latch
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak on purpose, so the pair gains about 17 ahead of the latch
 
 * input pair, drains dp and dn
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 um2 for about 1.7 mv of offset
+xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 um2, nearly all of the 1.6 mv offset sigma at tt
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * integration capacitors, about 100 ff each
-* the input common mode sits near vdd, so without them the pair drains follow the tail node into
-* triode within 0.3 ns, the pair gives no gain ahead of the latch and the latch nfets set the offset
+* they slow the fall of dp and dn, so on and op dip to about 1.0 v early in evaluation, not 0.8 v
+* as without them, and the latch share of the offset is the same either way
 xcdp vss dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xcdn vss dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * cross-coupled latch, on falls when inp is above inn
-xlnn on op dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 um2, its offset reaches the input at a quarter
+xlnn on op dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 um2, its offset reaches the input divided by about 17
 xlnp op on dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xlpn on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 0.3 for matching, regeneration only needs a few ns
+xlpn on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns on after the nmos pair has decided, so its offset barely reaches the input
 xlpp op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge while clk is low
@@ -27,8 +27,8 @@ xpdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xpdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffers, so the latch sees the same load whatever dec holds
-* the first inverters switch near 0.6 v, below the trip point of the cross-coupled pair, so the
-* common-mode dip of on and op early in evaluation cannot reach dec as a glitch
+* the first inverters switch at 0.59 to 0.66 v over the corners, well below the dip of on and op
+* early in evaluation, so the dip cannot reach dec as a glitch
 xbnn onb on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbpn opb op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

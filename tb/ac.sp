@@ -23,19 +23,30 @@ set num_threads=1
 op
 
 * tail margins, vds over vdsat, worst of the chain
-let margin = v(xdut.xcore.xs1.s1) - @m.xdut.xcore.xs1.xm1t.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = min(margin, v(xdut.xcore.xs1.s2) - @m.xdut.xcore.xs1.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs1.fp) - @m.xdut.xcore.xs1.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs2.s1) - @m.xdut.xcore.xs2.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs2.s2) - @m.xdut.xcore.xs2.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs2.fp) - @m.xdut.xcore.xs2.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs3.s1) - @m.xdut.xcore.xs3.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs3.s2) - @m.xdut.xcore.xs3.xm3t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.xs3.fp) - @m.xdut.xcore.xs3.xm5t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.f1p) - @m.xdut.xcore.xf1.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xcore.f2p) - @m.xdut.xcore.xf2.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.corep) - @m.xdut.xcore.xf3.xm1t.msky130_fd_pr__nfet_01v8[vdsat])
-let margin = min(margin, v(xdut.xdrv.s) - @m.xdut.xdrv.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+* Every tail and sink mirrors the bias diode at its length and density, so the diode's vdsat stands
+* for theirs. The stage nets carry the names of the extracted core (xs1_s1 for xs1.s1), whose
+* devices cannot be probed.
+let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xdrv.s)
+let margin = min(margin, v(xdut.xcore.xs1_s1))
+let margin = min(margin, v(xdut.xcore.xs1_s2))
+let margin = min(margin, v(xdut.xcore.xs1_fp))
+let margin = min(margin, v(xdut.xcore.xs1_fn))
+let margin = min(margin, v(xdut.xcore.xs2_s1))
+let margin = min(margin, v(xdut.xcore.xs2_s2))
+let margin = min(margin, v(xdut.xcore.xs2_fp))
+let margin = min(margin, v(xdut.xcore.xs2_fn))
+let margin = min(margin, v(xdut.xcore.xs3_s1))
+let margin = min(margin, v(xdut.xcore.xs3_s2))
+let margin = min(margin, v(xdut.xcore.xs3_fp))
+let margin = min(margin, v(xdut.xcore.xs3_fn))
+let margin = min(margin, v(xdut.xcore.f1p))
+let margin = min(margin, v(xdut.xcore.f1n))
+let margin = min(margin, v(xdut.xcore.f2p))
+let margin = min(margin, v(xdut.xcore.f2n))
+let margin = min(margin, v(xdut.corep))
+let margin = min(margin, v(xdut.coren))
+let margin = margin - vdsat
 let tail_margin_mv = 1000 * margin
 print tail_margin_mv
 

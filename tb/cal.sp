@@ -19,9 +19,10 @@ vvtt vtt 0 pwl(0 0 20n {vtt})
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst_n 0 pwl(0 0 300n 0 300.1n {vdd})
 
-* open-circuit differential drive: a slow ramp during reset for the untrimmed offset,
-* a second ramp after the search for the residual, then prbs7 of 20 mVppd (10 mVppd at the pins)
-vramp ramp 0 pwl(0 0 80n -0.05 280n 0.05 290n 0 860n 0 870n -0.006 970n 0.006 970.1n 0)
+* open-circuit differential drive: a slow ramp during reset for the untrimmed offset, the far end
+* idling at +4 mV (+2 mV at the open pins) during the search, a second ramp after the search for
+* the residual, then prbs7 of 20 mVppd (10 mVppd at the pins)
+vramp ramp 0 pwl(0 0 80n -0.05 280n 0.05 290n 0.004 860n 0.004 870n -0.006 970n 0.006 970.1n 0)
 vdata enable 0 pwl(0 0 969.9n 0 970n 1)
 bsp srcp 0 v = v(vtt) + 0.5 * v(ramp) + 0.005 * (2 * v(prbs) - 1) * v(enable)
 bsn srcn 0 v = v(vtt) - 0.5 * v(ramp) - 0.005 * (2 * v(prbs) - 1) * v(enable)

@@ -1,32 +1,43 @@
-strongarm comparator input offset through the rc low-pass
-
-.param vcm = {vdd - 0.15}
+strongarm comparator input offset behind the offset sense path
+.include $ROOT/spice/la_core.spice
+.include $ROOT/tb/bias.inc
+.param vdd=1.8 vtt=1.0
 .param period = 80n
 .param delay = 40n
-.param start = -12m
+.param start = -10.5m
 .param step = 1m
-.param strobes = 25
+.param strobes = 21
 .param tstop = {delay + period*strobes}
 
-* supply
-vdd vdd 0 {vdd}
+* supplies
+vvdd vdd 0 {vdd}
+vvtt vtt 0 {vtt}
 
-* differential ramp, 50 ohm per side, rising by step from one strobe to the next
-vp srcp 0 pwl(0 {vcm + start/2} {tstop} {vcm + (start + step*tstop/period)/2})
-vn srcn 0 pwl(0 {vcm - start/2} {tstop} {vcm - (start + step*tstop/period)/2})
-rsp srcp inp 50
-rsn srcn inn 50
+* bias
+xbias vdd 0 ibias itrim vbn vbp la_bias
+
+* gain core at rest, for the common mode of its outputs
+xcore vdd 0 vtt vtt corep coren x1p x1n vbn la_core
+
+* differential ramp at the driver inputs, rising by step from one strobe to the next
+vramp ramp 0 pwl(0 {start} {tstop} {start + step*tstop/period})
+bdp drvp 0 v = 0.5 * (v(corep) + v(coren)) + 0.5 * v(ramp)
+bdn drvn 0 v = 0.5 * (v(corep) + v(coren)) - 0.5 * v(ramp)
+
+* sense path as in raklim
+xdrv vdd 0 drvp drvn outp outn vbn cml_driver
+cload outp outn 100f
+xsense vdd 0 outp outn bufp bufn vbn ls_follower
+xlpf 0 bufp bufn lp ln rc_lpf
 
 * strobe, one 10 ns period high in eight
 vclk clkin 0 pulse(0 {vdd} {delay} 30p 30p 10n {period})
 xbuf clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-
-xlpf 0 inp inn lp ln rc_lpf
 xcmp vdd 0 lp ln clk dec strongarm
 
 .ic v(dec)=0
 
-* the offset is a 0.1 mV difference between nodes near 1.65 v
+* the offset is a 0.1 mV difference between nodes near 1 V
 .options reltol=1e-4
 
 .csparam delay = {delay}
@@ -35,13 +46,25 @@ xcmp vdd 0 lp ln clk dec strongarm
 
 .control
 set num_threads=1
-save v(lp) v(ln) v(dec)
+save v(lp) v(ln) v(dec) v(ramp)
 let half = supply/2
 
-* a coarse ramp of 1 mV steps over 24 mV, then a fine one of 0.1 mV steps across its crossing
-let begin = -12m
-let stepsize = 1m
-let strobes = 25
+* null and gain of the sense path ahead of the comparator, whose own offset can exceed the coarse ramp
+dc vramp -40m 40m 1m
+let vin = v(lp) - v(ln)
+meas dc null find v(ramp) when vin=0
+let ramp_low = null - 4m
+let ramp_high = null + 4m
+meas dc vin_low find vin at=$&ramp_low
+meas dc vin_high find vin at=$&ramp_high
+let gain = (vin_high - vin_low)/8m
+setplot const
+
+* a coarse ramp of 1 mV steps at the comparator inputs over +-10 mV around that null, then a fine one
+* of 0.1 mV steps across its crossing
+let stepsize = 1m/dc1.gain
+let begin = dc1.null - 10.5*stepsize
+let strobes = 21
 let pass = 1
 while pass <= 2
   alterparam start = $&begin
@@ -75,8 +98,10 @@ while pass <= 2
 
   meas tran above find vin at=$&tk
   meas tran below find vin at=$&tprev
-  let begin = below - 0.3m
-  let stepsize = 0.1m
+
+  * the fine ramp starts 0.3 coarse steps below the ramp at the last low strobe
+  let begin = begin + stepsize*(k - 0.5) - 0.3*stepsize
+  let stepsize = stepsize/10
   let strobes = 17
   let pass = pass + 1
 end

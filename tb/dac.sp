@@ -68,11 +68,12 @@ let steps = 1000 * (trim[1,63] - trim[0,62])
 let step_max_mv = vecmax(steps)
 let step_min_mv = vecmin(steps)
 let span_mv = 1000 * (trim[63] - trim[0])
+let range_mv = 1000 * min(trim[63] - trim[32], trim[32] - trim[0])
 if step_min_mv > 0
   let step_mv = step_max_mv
 else
   let step_mv = step_min_mv
 end
-print step_mv step_max_mv step_min_mv span_mv
+print step_mv step_max_mv step_min_mv span_mv range_mv
 .endc
 .end

@@ -1,0 +1,563 @@
+namespace eval lay {
+    variable tracks {}
+    variable cells {}
+    variable top la_core
+}
+
+# netlist sizes
+
+proc lay::read_devices {path} {
+    set found [dict create]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text "\n"] {
+        set line [string tolower [lindex [split $line ";"] 0]]
+        if {![string match x* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        set sizes [dict create model [string range $model 14 end] nf 1]
+        foreach word $words {
+            if {[regexp {^(w|l|nf)=([0-9.e+-]+)$} $word -> key value]} {
+                dict set sizes $key $value
+            }
+        }
+        dict set found [lindex $words 0] $sizes
+    }
+    return $found
+}
+
+proc lay::size {devices name key} {
+    if {![dict exists $devices $name $key]} {
+        error "no $key for $name in the netlist"
+    }
+    return [dict get $devices $name $key]
+}
+
+# geometry, in um on the 5 nm grid
+
+proc lay::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# magic's contact types hold the cut and its narrowest enclosure, so the
+# metals are grown past them for the wider enclosure on one pair of sides
+proc lay::via {type x1 y1 x2 y2} {
+    set stack {
+        mcon {locali 0.0 metal1 0.06}
+        via1 {metal1 0.03 metal2 0.03}
+        via2 {metal2 0.045 metal3 0.03}
+        via3 {metal3 0.03 metal4 0.03}
+    }
+    foreach {layer grow} [dict get $stack $type] {
+        rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc lay::via_at {type x y {width 0} {height 0}} {
+    set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
+    set hw [expr {max($width, $least) / 2.0}]
+    set hh [expr {max($height, $least) / 2.0}]
+    via $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc lay::place {cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    return [getcell $cell child 0 0]
+}
+
+# a metal2 track, joined later to the lines of its net
+proc lay::track {net sides y height x1 x2} {
+    variable tracks
+    lappend tracks [list $net $sides $y $height $x1 $x2]
+}
+
+# unit order
+
+# a pattern has one letter per unit of two fingers. mirrored rows put b where
+# the mirror image of a is, common rows are symmetric. equal centroids come
+# first, then the mirror, then the fewest places where a meets b, since magic
+# puts about 0.45 ff between the two gates at each.
+proc lay::pattern {units mirror} {
+    variable patterns
+    if {[info exists patterns($units,$mirror)]} {
+        return $patterns($units,$mirror)
+    }
+    set best {}
+    set cost inf
+    for {set code 0} {$code < (1 << $units)} {incr code} {
+        set half {}
+        for {set bit 0} {$bit < $units} {incr bit} {
+            lappend half [expr {($code >> $bit) & 1 ? "b" : "a"}]
+        }
+        set swapped [string map {a b b a} $half]
+        foreach {order mirrored} [list \
+                [concat $half [lreverse $swapped]] 1 [concat $half [lreverse $half]] 0] {
+            set sum(a) 0.0
+            set sum(b) 0.0
+            set count(a) 0
+            set count(b) 0
+            set meets 0
+            set last {}
+            set index 0
+            foreach unit $order {
+                set sum($unit) [expr {$sum($unit) + $index}]
+                incr count($unit)
+                if {$last ne {} && $unit ne $last} {
+                    incr meets
+                }
+                set last $unit
+                incr index
+            }
+            if {$count(a) != $units} {
+                continue
+            }
+            set offset [expr {abs($sum(a) - $sum(b)) / $units}]
+            set score [expr {1000 * $offset + 100 * ($mirrored != $mirror) + $meets}]
+            if {$score < $cost} {
+                set cost $score
+                set best $order
+            }
+        }
+    }
+    set patterns($units,$mirror) $best
+    return $best
+}
+
+# transistor rows
+
+proc lay::fet_cell {model width length fingers strips} {
+    variable cells
+    set key [list $model $width $length $fingers $strips]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $width
+    dict set params l $length
+    dict set params nf $fingers
+    dict set params guard 1
+    dict set params viagl 100
+    dict set params viagr 100
+
+    # the units' own regions get metal1 only under their tracks: full strips
+    # put about 20 ff on each pair drain. the common regions keep full strips
+    # only as a pair's sources, where resistance would cost gm.
+    dict set params viadrn 0
+    dict set params viasrc [expr {$strips ? 100 : 0}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
+    load $lay::top
+    set bbox [cellname list property $cell FIXED_BBOX]
+    set ringx [magic::i2u [lindex $bbox 2]]
+    set ringy [magic::i2u [lindex $bbox 3]]
+
+    # pitch from the ring, which is nf pitches plus contact, surround and tap space
+    set rules $sky130::ruleset
+    set ends [expr {2 * [dict get $rules contact_size] + 4 * [dict get $rules diff_surround] \
+        + 2 * [dict get $rules diff_spacing]}]
+    set pitch [snap [expr {(2 * $ringx - $ends) / $fingers}]]
+    set found [dict create cell $cell pitch $pitch ringx $ringx ringy $ringy]
+    dict set cells $key $found
+    return $found
+}
+
+# one diffusion holds units of two devices between two dummies. the regions
+# between units carry the common net and each unit's middle region its own.
+# the dummies are on the common net with all three terminals, so lvs drops them.
+# a row is a dict of model width length order strips, and {net sides} for
+# common a b gate_a gate_b.
+proc lay::fet_row_fingers {row} {
+    return [expr {2 * [llength [dict get $row order]] + 2}]
+}
+
+proc lay::fet_row_extent {row} {
+    set fingers [fet_row_fingers $row]
+    set geometry [fet_cell [dict get $row model] [dict get $row width] [dict get $row length] $fingers \
+        [dict get $row strips]]
+    set ringy [dict get $geometry ringy]
+    set split [expr {[dict get $row length] < 0.26}]
+    set gates [lsort -unique [list [lindex [dict get $row gate_a] 0] [lindex [dict get $row gate_b] 0]]]
+    set above [expr {$ringy + 1.2 * [llength $gates]}]
+    set below [expr {$split ? $above : $ringy + 0.4}]
+    return [list [dict get $geometry ringx] $below $above]
+}
+
+proc lay::fet_row {row x y} {
+    set width [dict get $row width]
+    set length [dict get $row length]
+    set order [dict get $row order]
+    set fingers [fet_row_fingers $row]
+    set strips [dict get $row strips]
+    set geometry [fet_cell [dict get $row model] $width $length $fingers $strips]
+    set pitch [dict get $geometry pitch]
+    set ringx [dict get $geometry ringx]
+    set ringy [dict get $geometry ringy]
+    place [dict get $geometry cell] $x $y
+
+    # net of each region and each gate
+    set common [lindex [dict get $row common] 0]
+    set regions [list $common $common]
+    set gates [list {}]
+    foreach unit $order {
+        lappend regions [lindex [dict get $row $unit] 0] $common
+        set gate [lindex [dict get $row gate_$unit] 0]
+        lappend gates $gate $gate
+    }
+    lappend regions $common
+    lappend gates {}
+    set sides [dict create]
+    foreach key {common a b gate_a gate_b} {
+        lassign [dict get $row $key] net side
+        dict set sides $net $side
+    }
+
+    # region tracks: a, common, b
+    set common_height [snap [expr {min($width - 2.1, 2.0)}]]
+    if {$common_height < 0.3} {
+        error "fingers of $width um are too narrow for three tracks"
+    }
+    set levels [dict create \
+        [lindex [dict get $row a] 0] [list [expr {$y + $width / 2.0 - 0.55}] 0.4] \
+        $common [list $y $common_height] \
+        [lindex [dict get $row b] 0] [list [expr {$y - $width / 2.0 + 0.55}] 0.4]]
+    set first [expr {$x - $fingers / 2.0 * $pitch}]
+    set last [expr {$first + $fingers * $pitch}]
+
+    # outer regions
+    foreach column [list $first $last] {
+        rect metal1 [expr {$column - 0.115}] [expr {$y - $width / 2.0}] \
+            [expr {$column + 0.115}] [expr {$y + $width / 2.0}]
+        via mcon [expr {$column - 0.085}] [expr {$y - $width / 2.0 + 0.1}] \
+            [expr {$column + 0.085}] [expr {$y + $width / 2.0 - 0.1}]
+    }
+    dict for {net level} $levels {
+        lassign $level level height
+        set low [expr {$level - $height / 2.0 + 0.03}]
+        set high [expr {$level + $height / 2.0 - 0.03}]
+        set xs {}
+        for {set index 0} {$index <= $fingers} {incr index} {
+            if {[lindex $regions $index] ne $net} {
+                continue
+            }
+            set column [expr {$first + $index * $pitch}]
+            lappend xs $column
+            if {($index % 2 == 0 || !$strips) && $index > 0 && $index < $fingers} {
+                via mcon [expr {$column - 0.085}] $low [expr {$column + 0.085}] $high
+            }
+            rect metal1 [expr {$column - 0.16}] $low [expr {$column + 0.16}] $high
+            via via1 [expr {$column - 0.13}] $low [expr {$column + 0.13}] $high
+        }
+        track $net [dict get $sides $net] $level $height \
+            [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+    }
+
+    # dummy gates to the outer regions
+    set split [expr {$length < 0.26}]
+    set pad [expr {$width / 2.0 + 0.275}]
+    set reach [expr {$pitch - 0.255}]
+    set left [expr {$split ? -1 : 1}]
+    set right [expr {($fingers - 1) % 2 == 1 || !$split ? 1 : -1}]
+    foreach column [list $first $last] side {1 -1} end [list $left $right] {
+        rect metal1 [expr {$column - $side * 0.115}] [expr {$y + $end * ($width / 2.0 - 0.2)}] \
+            [expr {$column + $side * $reach}] [expr {$y + $end * ($pad + 0.115)}]
+    }
+
+    # gates to tracks above, and below where the kit alternates the contacts;
+    # the two nets are 0.9 um apart, as coupling between sides counts twice
+    set nets(1) [lsort -unique [list [lindex [dict get $row gate_a] 0] [lindex [dict get $row gate_b] 0]]]
+    set nets(-1) [lreverse $nets(1)]
+    foreach direction {1 -1} {
+        if {$direction == -1 && !$split} {
+            continue
+        }
+        set index 0
+        foreach net $nets($direction) {
+            set level [expr {$y + $direction * ($ringy + 0.75 + 1.2 * $index)}]
+            set xs {}
+            for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+                if {[lindex $gates $finger] ne $net} {
+                    continue
+                }
+                if {$split && ($finger % 2 == 1) != ($direction == 1)} {
+                    continue
+                }
+                set column [expr {$first + ($finger + 0.5) * $pitch}]
+                lappend xs $column
+                rect metal1 [expr {$column - 0.115}] [expr {$y + $direction * ($pad - 0.1)}] \
+                    [expr {$column + 0.115}] [expr {$level + $direction * 0.16}]
+                via_at via1 $column $level
+            }
+            track $net [dict get $sides $net] $level 0.4 \
+                [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+            incr index
+        }
+    }
+
+    # ring to vss
+    foreach end {1 -1} {
+        set tie [expr {$y + $end * ($width / 2.0 + 0.185)}]
+        foreach side {-1 1} name {L R} {
+            via_at via1 [expr {$x + $side * $ringx}] $tie
+            track vss $name $tie 0.4 [expr {$x + $side * $ringx - 0.16}] [expr {$x + $side * $ringx + 0.16}]
+        }
+    }
+}
+
+# resistor row
+
+proc lay::res_cell {width length} {
+    variable cells
+    set key [list res $width $length]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set params [sky130::sky130_fd_pr__res_generic_po_defaults]
+    dict set params w $width
+    dict set params l $length
+    dict set params guard 0
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po {*}$params]
+    load $cell
+    select top cell
+    set half [magic::i2u [lindex [box values] 3]]
+    load $lay::top
+    set found [dict create cell $cell half $half]
+    dict set cells $key $found
+    return $found
+}
+
+# substrate ring with metal1 on its sides only, so wires leave over top and bottom
+proc lay::tap_ring {x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    sky130::subconn_guard_draw
+    foreach column [list $x1 $x2] {
+        via mcon [expr {$column - 0.085}] [expr {$y1 + 0.3}] [expr {$column + 0.085}] [expr {$y2 - 0.3}]
+    }
+}
+
+# resistors: dummy, rf, r2 over r1, r2 over r1, rf, dummy
+proc lay::res_row_extent {row} {
+    lassign [res_row_geometry $row] columns bottom
+    return [list [expr {[lindex $columns end] + 0.7}] [expr {-$bottom + 1.1}] 3.0]
+}
+
+proc lay::res_pitch {width} {
+    return [expr {$width + 0.8}]
+}
+
+proc lay::res_row_geometry {row} {
+    set width [dict get $row width]
+    set pitch [res_pitch $width]
+    set columns {}
+    foreach index {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+        lappend columns [expr {$index * $pitch}]
+    }
+    set feedback [dict get [res_cell $width [dict get $row feedback]] half]
+    set upper [dict get [res_cell $width [dict get $row upper]] half]
+    set lower [dict get [res_cell $width [dict get $row lower]] half]
+    set bottom [expr {-max(2 * $feedback, 2 * $upper + 0.4 + 2 * $lower)}]
+    return [list $columns $bottom $feedback $upper $lower]
+}
+
+proc lay::res_row {row x top} {
+    set width [dict get $row width]
+    lassign [res_row_geometry $row] columns bottom feedback upper lower
+    set columns [lmap column $columns {expr {$x + $column}}]
+    set nets [dict get $row nets]
+    set headu [expr {$upper - [dict get $row upper] / 2.0}]
+    set headl [expr {$lower - [dict get $row lower] / 2.0}]
+    set cellf [dict get [res_cell $width [dict get $row feedback]] cell]
+    set cellu [dict get [res_cell $width [dict get $row upper]] cell]
+    set celll [dict get [res_cell $width [dict get $row lower]] cell]
+
+    # columns
+    foreach index {0 1 4 5} {
+        place $cellf [lindex $columns $index] [expr {$top - $feedback}]
+    }
+    set joint [expr {$top - 2 * $upper - 0.2}]
+    foreach index {2 3} {
+        place $cellu [lindex $columns $index] [expr {$top - $upper}]
+        place $celll [lindex $columns $index] [expr {$joint - 0.2 - $lower}]
+        rect metal1 [expr {[lindex $columns $index] - $width / 2.0 + 0.05}] [expr {$joint - 0.5}] \
+            [expr {[lindex $columns $index] + $width / 2.0 - 0.05}] [expr {$joint + 0.5}]
+    }
+
+    # ring and dummies
+    set ringx [expr {[lindex $columns end] - $x + $width / 2.0 + 0.7}]
+    set ringbottom [expr {$top + $bottom - 0.7}]
+    tap_ring [expr {$x - $ringx}] $ringbottom [expr {$x + $ringx}] [expr {$top + 0.6}]
+    foreach index {0 5} side {-1 1} {
+        set column [lindex $columns $index]
+        foreach level [list [expr {$top - 0.6}] [expr {$top - 2 * $feedback + 0.6}]] {
+            rect metal1 [expr {$column - $side * ($width / 2.0 - 0.05)}] [expr {$level - 0.25}] \
+                [expr {$x + $side * ($ringx + 0.145)}] [expr {$level + 0.25}]
+        }
+    }
+    foreach side {-1 1} name {L R} {
+        via_at via1 [expr {$x + $side * $ringx}] [expr {$top - 0.6}]
+        track vss $name [expr {$top - 0.6}] 0.4 [expr {$x + $side * $ringx - 0.16}] [expr {$x + $side * $ringx + 0.16}]
+    }
+
+    # top heads
+    foreach index {1 2 3 4} net [dict get $nets top] level {1 0 0 1} side [dict get $nets top_sides] {
+        set column [lindex $columns $index]
+        set y [expr {$top + 1.35 + 1.2 * $level}]
+        rect metal1 [expr {$column - 0.25}] [expr {$top - 0.6}] [expr {$column + 0.25}] [expr {$y + 0.16}]
+        via_at via1 $column $y
+        track $net $side $y 0.4 [expr {$column - 0.16}] [expr {$column + 0.16}]
+    }
+
+    # feedback bottoms and load taps
+    set feedbacky [expr {$top - 2 * $feedback + 0.4}]
+    set low [expr {$joint - 0.2 - $headl + 0.35}]
+    set high [expr {$joint + 0.2 + $headu - 0.35}]
+    set tapy [expr {abs($high - $feedbacky) > abs($low - $feedbacky) ? $high : $low}]
+    if {abs($tapy - $feedbacky) < 0.6} {
+        error "feedback and load taps collide at [snap $tapy] um"
+    }
+    foreach index {1 4} net [dict get $nets feedback] side {L R} {
+        via_at via1 [lindex $columns $index] $feedbacky
+        track $net $side $feedbacky 0.4 [expr {[lindex $columns $index] - 0.16}] [expr {[lindex $columns $index] + 0.16}]
+    }
+    foreach index {2 3} net [dict get $nets tap] side {L R} {
+        via_at via1 [lindex $columns $index] $tapy
+        track $net $side $tapy 0.4 [expr {[lindex $columns $index] - 0.16}] [expr {[lindex $columns $index] + 0.16}]
+    }
+
+    # loads to vdd
+    set supply [expr {$joint - 0.2 - 2 * $lower + 0.45}]
+    foreach index {2 3} {
+        via_at via1 [lindex $columns $index] $supply [expr {$width - 0.4}]
+    }
+    track [dict get $nets supply] LR $supply 0.4 [expr {[lindex $columns 2] - 0.16}] [expr {[lindex $columns 3] + 0.16}]
+}
+
+# channels
+
+# each track runs on metal2 to a metal3 line of its net at the left (L),
+# right (R) or both (LR) sides, or at a given x over the rows. lines share
+# slots where their spans allow, nearest first in the order given. vdd and
+# vss get the two outer lines.
+proc lay::route {inner order reach} {
+    variable tracks
+    set spans [dict create]
+    foreach entry $tracks {
+        lassign $entry net sides y height
+        foreach side [split [string map {LR "L R"} $sides]] {
+            dict lappend spans [list $net $side] [expr {$y - $height / 2.0}] [expr {$y + $height / 2.0}]
+        }
+    }
+    dict for {key ys} $reach {
+        foreach y $ys {
+            dict lappend spans $key $y $y
+        }
+    }
+    set keys [lsort -command [list lay::by_order $order] [dict keys $spans]]
+
+    set slots [dict create L {} R {}]
+    set lines [dict create]
+    set count 0
+    foreach key $keys {
+        lassign $key net side
+        if {$net in {vdd vss}} {
+            continue
+        }
+        set ys [dict get $spans $key]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {[string is double -strict $side]} {
+            dict set lines $key [list $side $low $high]
+            rect metal3 [expr {$side - 0.2}] $low [expr {$side + 0.2}] $high
+            continue
+        }
+        set taken [dict get $slots $side]
+        set slot 0
+        while 1 {
+            set free 1
+            foreach {used from to} $taken {
+                if {$used == $slot && $low < $to + 0.6 && $high > $from - 0.6} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr slot
+        }
+        dict lappend slots $side $slot $low $high
+        set count [expr {max($count, $slot + 1)}]
+        set sign [expr {$side eq "L" ? -1 : 1}]
+        set column [expr {$sign * ($inner + 1.2 * $slot)}]
+        dict set lines $key [list $column $low $high]
+        rect metal3 [expr {$column - 0.2}] $low [expr {$column + 0.2}] $high
+    }
+
+    # supply lines
+    set levels [lmap entry $tracks {lindex $entry 2}]
+    dict for {key ys} $reach {
+        lappend levels {*}$ys
+    }
+    set bottom [expr {[tcl::mathfunc::min {*}$levels] - 3}]
+    set top [expr {[tcl::mathfunc::max {*}$levels] + 3}]
+    set outside [expr {$inner + 1.2 * $count}]
+    foreach net {vdd vss} start [list $outside [expr {$outside + 3.4}]] {
+        foreach side {L R} sign {-1 1} {
+            set column [expr {$sign * ($start + 1.5)}]
+            dict set lines [list $net $side] [list $column $bottom $top]
+            rect metal3 [expr {$column - 1.5}] $bottom [expr {$column + 1.5}] $top
+        }
+    }
+
+    # tracks to lines
+    foreach entry $tracks {
+        lassign $entry net sides y height x1 x2
+        set wide [expr {$net in {vdd vss} ? 2.6 : 0.28}]
+        set ends {}
+        foreach side [split [string map {LR "L R"} $sides]] {
+            set column [lindex [dict get $lines [list $net $side]] 0]
+            lappend ends $column
+            via_at via2 $column $y $wide [expr {max(0.28, $height - 0.1)}]
+        }
+        set left [expr {min($x1, [tcl::mathfunc::min {*}$ends] - $wide / 2.0 - 0.1)}]
+        set right [expr {max($x2, [tcl::mathfunc::max {*}$ends] + $wide / 2.0 + 0.1)}]
+        rect metal2 $left [expr {$y - $height / 2.0}] $right [expr {$y + $height / 2.0}]
+    }
+    return [list $lines $bottom $top [expr {$outside + 6.4}]]
+}
+
+proc lay::by_order {order one two} {
+    set first [lsearch -exact $order [lindex $one 0]]
+    set second [lsearch -exact $order [lindex $two 0]]
+    if {$first < 0} {set first [llength $order]}
+    if {$second < 0} {set second [llength $order]}
+    if {$first != $second} {
+        return [expr {$first - $second}]
+    }
+    return [string compare $one $two]
+}
+
+# supply strap
+proc lay::strap {lines net y} {
+    set left [lindex [dict get $lines [list $net L]] 0]
+    set right [lindex [dict get $lines [list $net R]] 0]
+    rect metal4 [expr {$left - 1.5}] [expr {$y - 1.5}] [expr {$right + 1.5}] [expr {$y + 1.5}]
+    foreach column [list $left $right] {
+        via_at via3 $column $y 2.6 2.6
+    }
+}
+
+proc lay::pin {name layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    port make
+}
