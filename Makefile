@@ -4,11 +4,12 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 
-.PHONY: all build stage sim cal offset-sweep test clean
+.PHONY: all build stage sim cal offset-sweep crossings test clean
 
 all: build
 
-build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice
+build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice \
+	build/layout/la_core.gds
 
 build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
 	mkdir -p build
@@ -34,7 +35,11 @@ cal: build
 
 # untrimmed offset over 50 mismatch samples
 offset-sweep: build
-	$(SIGNOFF) sim signoff/raklim.toml offset --corner tt --samples 50
+	$(SIGNOFF) sim signoff/raklim.toml offset --corner tt --samples 50 --out build/offset-sweep
+
+# the short benches at the crossings of the operating ranges, kept out of ci
+crossings: build
+	$(SIGNOFF) sim tb/crossings.toml ac stab dac eye cal short --samples 0 --out build/crossings
 
 test: build
 	tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status

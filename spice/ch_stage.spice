@@ -2,8 +2,8 @@
 .subckt ch_stage vdd vss inp inn outp outn xp xn vbn
 
 * input pair
-xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   ; w l of 15 um2 for the untrimmed offset, near weak inversion for gm/I, 9.0 mS at 0.47 mA
-xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; w l of 12 um2 for the untrimmed offset, near weak inversion, 8.6 mS at 0.47 mA
+xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 10x the bias diode, 0.94 mA at tt, low density so vdsat stays near 80 mV
 
 * feedback and load resistors, traded for bandwidth against the gain at fs_cold
@@ -17,9 +17,9 @@ xm3t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd
 
 * loads
 xr1p vdd tp sky130_fd_pr__res_generic_po w=2 l=4.23   ; r1 105 ohm, sets the follower loop gain near 0.6
-xr2p tp outp sky130_fd_pr__res_generic_po w=2 l=8.27   ; r2 205 ohm, r1 + r2 drop 0.15 V at tt
+xr2p tp outp sky130_fd_pr__res_generic_po w=2 l=7.86   ; r2 195 ohm, r1 + r2 drop 0.14 V at tt
 xr1n vdd tn sky130_fd_pr__res_generic_po w=2 l=4.23
-xr2n tn outn sky130_fd_pr__res_generic_po w=2 l=8.27
+xr2n tn outn sky130_fd_pr__res_generic_po w=2 l=7.86
 
 * feedback followers
 xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   ; wide to trim the vgs that the stack carries, 0.65 V at tt
