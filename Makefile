@@ -9,7 +9,7 @@ SEED ?= 1
 all: build
 
 build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice \
-	build/layout/la_core.gds
+	build/layout/la_core.gds build/extracted/la_core_merged.spice
 
 build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
 	mkdir -p build
@@ -58,6 +58,11 @@ build/layout/la_core.gds: layout/la_core.tcl layout/rows.tcl spice/ch_stage.spic
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/la_core.tcl </dev/null
 	test -s $@
+
+# magic's extraction with the fingers of each device merged, for the whole-circuit testbenches
+build/extracted/la_core_merged.spice: build/layout/la_core.gds tools/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/la_core.toml la_core
+	tclsh tools/merge_fingers.tcl build/extracted/la_core.spice $@
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built: what failed,
-its cause and its fix. Figures come from schematic simulations through
-``signoff sim`` at the corner named, unless a note says otherwise.
+Each note records a failure met while raklim was built: what failed, its
+cause and its fix. Figures come from ``signoff sim`` at the corner named, on
+the schematic unless a note says extracted.
 
 Group delay step from the offset low-pass
 -----------------------------------------
@@ -24,8 +24,7 @@ switches were 0.42/0.15 devices in triode. Above a few MHz the drain
 capacitance of each current cell is a short to ground, and the switch
 resistance then loads the stage-1 drains, which it does not do at DC. The
 switches are now 0.5/0.5 to 16/0.5, scaled with the bit, so they stay
-saturated and cascode their cells. The chain group delay variation at tt fell
-to 4.1 ps.
+saturated and cascode their cells.
 
 Model bins of long pfets
 ------------------------
@@ -37,52 +36,130 @@ The kit bins these devices by total width. Every trim unit and every unit of
 the la_bias pmos diode is now its own 1/4 instance, which also gives each unit
 its own mismatch draw.
 
-Tail headroom at the slow corners
+Tail headroom at the slow corners and at fs_cold
+------------------------------------------------
+
+The first cut left the second tails 14 mV into triode at ss_cold, 80 mV at
+ss_hot and 43 mV at fs_cold, and the gain at fs_cold fell to 25.8 dB. Two
+stacks were short. Inside a stage, vdd carries the R1 drop, the feedback
+follower's Vgs, the Rf drop, the second pair's Vgs and the tail's Vdsat. Across
+stages, the ls_follower output (0.81 V at the slow corners) sets the source
+of the next input pair and of the driver pair, so the stage-2 and stage-3
+first tails and the driver tail were also in triode. Every mirror now runs at
+a quarter of the first cut's density (the bias diode is 64/0.5), which brought
+the tail Vdsat from 136 mV to 82 mV at tt. The ls_follower devices are
+170 um wide, the feedback followers 320 um and their sinks carry half the
+current. The smallest tail margin is now printed by the ac testbench at every
+corner and held to 50 mV by the tail_margin row.
+
+The tail margin in the extracted core
+-------------------------------------
+
+The ac testbench read Vdsat from each tail with ``@m``. The extracted la_core
+is flat and its devices are renumbered, so those names vanish, and its inner
+nets are named xs1_s1 where the schematic has xs1.s1. Every tail and sink is a
+mirror of the bias diode at the same length and density, so the bench now takes
+the diode's Vdsat for all of them and reads the tail nodes by their extracted
+names. On the schematic the two methods agree within 0.2 mV at ss_hot.
+
+Stage gain at the cold corners
+------------------------------
+
+Inside a stage the gain is gm1 Rf gm2 (R1 + R2) / (1 + T), with T = Af gm2 R1
+the follower loop gain. The first cut's T was near 0.2, so the gain went as
+(gm R) squared. The PTAT bias holds gm R only where gm follows I over kT. The
+pairs sit in moderate inversion, and at -20 C gm R falls about 6%, which cost
+about 1.6 dB a stage at fs_cold. The input pairs are now 80 um wide (12 um2 of
+gate, nearer weak inversion), and R1 was raised to 105 ohm, which brings T to
+about 0.55 and lets the follower loop act.
+
+Trim step over temperature
+--------------------------
+
+With itrim a flat voltage over res_high_po, the trim step at ss_hot was 10.5%
+smaller than at ss_cold. The step is 2 Iu / gm1, and gm1 of a moderately
+inverted pair falls more slowly than 1/T, so the flat cell current lags.
+The bench's trim reference now has a fifth of its voltage PTAT, and the
+trim_step_ratio row holds the ratio of the steps at 105 C and -20 C within 2%
+(1.007 at ss_cold). With the ratio fixed at a fixed vtt, the hot step depends
+slightly on vtt, because the ss_hot corner has vtt at 1.05 V.
+
+Input short at mid-rail
+-----------------------
+
+The transmission gate across the inputs measured 1.1 kohm at tt and 15 kohm at
+ss_cold. At vtt near 1 V from a 1.71 V supply, both devices have almost no
+overdrive once body effect counts. An nfet_01v8_lvt with its body at vtt still
+has a threshold of 0.57 to 0.69 V at L 0.15 and would need about 1.7 pF a pin
+for 5 ohm. The short is now one 3.3 V native device (nfet_03v3_nvt, 740/0.5)
+with its body at vss, which keeps at least 0.75 V of overdrive and closes to
+5.0 ohm at ss_hot with about 300 fF a pin. Its length must stay at 0.5 um,
+because the model's threshold climbs from -0.11 V to 0.19 V between 0.5 and
+0.6 um.
+
+Extraction cost in bandwidth
+----------------------------
+
+The first drawing of la_core cost 13 to 17% of the bandwidth: 1.63 GHz on the
+schematic became 1.41 GHz extracted at ss_hot, under the 1.5 GHz row. The
+generator's full metal1 strips on every source and drain put about 20 fF on
+each pair drain, and the p and n gate tracks 0.3 um apart coupled the two
+stage outputs by 12 fF. Drains got metal1 only under their track, the gate
+tracks were spread to 0.9 um, and the high-impedance nets were routed up over
+the rows instead of out to the side channels, which recovered part of it. A
+second floorplan with the stages side by side cut the summed capacitance of
+the follower outputs by 10% but gave a lower bandwidth, because about 52 of
+the 83 fF on each follower output sit inside the device rows. The rest was
+recovered in the circuit: the ls_follower sinks carry 1.5 times the current,
+the input pairs shrank from 100 to 80 um, and the driver pair grew to 160 um
+with 130 ohm loads to keep the swing at fs_cold.
+
+Corner models of fingered devices
 ---------------------------------
 
-The second pair's tail has 87 mV over Vdsat at tt, but -14 mV at ss_cold and
--79 mV at ss_hot (tail_margin_mv of the ac testbench). The stack holds two
-lvt gate-source drops with body effect (the feedback follower alone drops
-0.72 V at tt) beside the R1 and Rf drops. The stage gain holds because the
-tail stays close to its current, and the gain, bandwidth and eye rows are met
-at both slow corners. The stage solver now skips resistor sets whose R1 and Rf
-drop more than a given budget (``--drop``), which is how the kept set was
-chosen. The margin itself is still short and stays listed.
+The kit's corner shift of the threshold is computed from the instance width.
+The schematic's w=80 nf=16 pair and the extracted sixteen fingers of 5 um
+therefore differ at the process corners (the input-pair current by about 6% at
+fs_cold), and the extracted core has about 0.5 dB less gain at fs_cold than
+its schematic. At tt the two agree. The extracted netlist is the one signed
+off.
+
+Held trim in one run
+--------------------
+
+The held-trim testbench set ``option temp`` before ``reset``, and every
+analysis still ran at -20 C, because ``reset`` reloads the circuit with the
+deck's temperature. The option is now set after each ``reset``, and the log
+shows the analyses at both temperatures.
 
 Stage gain below the equation
 -----------------------------
 
-For the kept set (R1 30 ohm, R2 270 ohm, Rf 300 ohm, gm 7.5 mS) the stage
-equation gives a gain of 5.97 and the simulation 3.96. The equation leaves out
-the follower, whose gain is near 0.8 with body effect, and the pairs' output
-conductance. ``make stage`` prints both columns, and the gain of the chain is
-taken from the ac testbench, never from the equation.
+For the first cut's set (R1 30 ohm, R2 270 ohm, Rf 300 ohm, gm 7.5 mS) the
+stage equation gave a gain of 5.97 and the simulation 3.96. The equation
+leaves out the follower, whose gain is near 0.8 with body effect, and the
+pairs' output conductance. ``make stage`` prints both columns, and the gain of
+the chain is taken from the ac testbench, never from the equation.
 
-Output swing at the slow cold corner
-------------------------------------
+Stability bench reading high
+----------------------------
+
+With the wider feedback followers, voltage injection alone read the loop gain
+at +5.1 dB at 20 GHz and crossed 0 dB near 11 GHz, where the follower gate
+impedance falls below the tap's, so the first bench would have printed a 0
+degree margin on a stable stage. At tt voltage injection holds only up to
+1 GHz. The stab testbench now combines a voltage and a current injection at
+the same break (Middlebrook's method), which reads -42 dB at 20 GHz, and every
+peak lies at DC.
+
+Output swing at the slow corners
+-------------------------------
 
 With 100 ohm driver loads the eye testbench gave a swing of 311 mVppd at
 ss_cold, 4% over the 300 mVppd limit, because the PTAT bias falls with
-temperature. The loads are now 115 ohm.
-
-Reversed trim hook-up meets the step row
-----------------------------------------
-
-With the trim DAC wired to stage 1 the wrong way round, the dac testbench
-printed steps of -0.31 to -0.48 mV over the corners, and the dac_step row
-(at most 0.6 mV) passed. The sign is right, but a lone maximum cannot reject a
-negative figure smaller than the limit. The planted fault of the reversed
-hook-up is now aimed at function_tt. With it planted, the cal testbench at tt
-ends the search at code 63 and counts 64 bit errors.
-
-Residual offset beyond the ramp
--------------------------------
-
-In that faulted run the output never crossed zero during the +-3 mV residual
-ramp, the residual measure failed, and signoff voided the whole run, bit
-errors included. Both offset measures of the cal testbench are now allowed to
-fail, and their figures are printed only when the crossing was found, so the
-other figures of the run still count and the offset rows go unmeasured.
+temperature, and the loads became 115 ohm. After the chain was traded for
+bandwidth, the gain at fs_cold fell and the swing there to 286 mVppd
+(extracted). The driver now carries 3.3 mA into 130 ohm loads.
 
 Comparator offset set by the latch
 ----------------------------------
@@ -91,15 +168,42 @@ The first StrongARM had a strong tail, and its offset sigma was about 7 mV
 against the 3 mV row. With the input common mode near 1.65 V, the pair drains
 followed the tail node into triode within 0.3 ns, so the pair gave no gain
 ahead of the latch and the latch nfets set the offset. The tail is now weak
-(2/0.5) and each pair drain carries about 100 fF of nfet capacitance, which
-cut the latch share to about a quarter. The cmp testbench now gives a sigma of
-2.02 mV over 20 samples at tt.
+(2/0.5) and each pair drain carries about 100 fF of nfet capacitance.
+
+Comparator bench at its real common mode
+----------------------------------------
+
+The first comparator bench fed the StrongARM at 1.65 V. In raklim it sits
+behind the sense follower at 0.83 to 1.11 V. The bench now builds the sense
+path from the cells (driver, ls_follower, rc_lpf) with the common mode of an
+idle la_core. A fixed +-12 mV ramp then missed 2 of 20 samples, because the
+driver and sense follower have an offset of their own (4.5 mV sigma at the
+driver input). The bench nulls that offset with a short DC sweep before the
+ramp. At the real common mode the integration capacitors no longer change the
+latch share of the offset, and the sigma is 1.62 mV over 20 samples at tt.
+
+Reversed trim hook-up meets the step row
+----------------------------------------
+
+With the trim DAC wired to stage 1 the wrong way round, the dac testbench
+printed steps of -0.31 to -0.48 mV over the corners, and the dac_step row
+(at most 0.6 mV) passed. A lone maximum cannot reject a negative figure
+smaller than the limit. The planted fault of the reversed hook-up is aimed at
+function_tt, where the search rails the code.
+
+Residual offset beyond the ramp
+-------------------------------
+
+In that faulted run the output never crossed zero during the +-3 mV residual
+ramp, the residual measure failed, and signoff voided the whole run, bit
+errors included. Both offset measures of the cal testbench may fail, and their
+figures are printed only when the crossing was found.
 
 Comparator output glitch
 ------------------------
 
-Early in evaluation both latch outputs dip to about 0.8 V before they part,
-which pulled dec briefly to 1.0 V, and the set-reset latch loaded the two
-outputs differently depending on the state it held. Two inverters now stand
-on each side between the latch and the set-reset latch. The first switches
-near 0.6 V, below the dip, and both sides see the same load.
+Early in evaluation both latch outputs dip before they part, which pulled dec
+briefly high, and the set-reset latch loaded the two outputs differently
+depending on the state it held. Two inverters now stand on each side between
+the latch and the set-reset latch. The first switches at 0.59 to 0.66 V,
+below the dip, and both sides see the same load.

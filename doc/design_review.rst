@@ -4,8 +4,10 @@ Design review
 The plan of raklim was reviewed before any circuit was drawn. Each finding below
 is a case worked through the plan that fails, with its severity, the fix taken
 into the design (or the reason for none) and the test or run that covers it.
-Findings 1 to 9 come from the review of the plan. Findings 10 and later were met
-while the first cut was simulated and are kept here in the same form.
+Findings 1 to 9 come from the review of the plan, findings 10 to 15 were met
+while the first cut was simulated, and findings 16 to 27 come from a second
+review of the plan and of the first cut, in which the suspect cases were
+simulated, and from the work that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -106,25 +108,26 @@ while the first cut was simulated and are kept here in the same form.
      - gdv row at every corner (ac testbench)
    * - 12
      - The stack vdd, R1 drop, follower Vgs, Rf drop, second-pair Vgs and tail
-       Vdsat does not leave the second tail 50 mV at ss_hot or ss_cold.
-     - moderate
-     - Not fixed in the first cut. The gain, bandwidth and eye rows still hold at
-       both slow corners, with the tail in triode at ss_hot.
-     - tail_margin_mv of the ac testbench at every corner
+       Vdsat does not leave the second tail 50 mV at ss_hot or ss_cold, and the
+       ls_follower output starves the stage-2, stage-3 and driver tails.
+     - serious
+     - Every mirror runs at a quarter of the first cut's density, the
+       followers are wider, and the smallest margin is a row of its own
+       (finding 19).
+     - tail_margin row at every corner (ac testbench)
    * - 13
      - One DC sweep of +-25 mV for each of the 64 codes took 3 CPU minutes.
      - moderate
      - After the first code the sweep window follows the last two nulls.
      - dac testbench run time
    * - 14
-     - The untrimmed offset sigma over 50 samples is 3.81 mV against the
-       3.7 mV budget, so the +-12.2 mV trim range covers 3.2 sigma, not 3.4.
+     - The untrimmed offset sigma over 50 samples was 3.81 mV against the
+       3.7 mV budget, so the +-12.2 mV trim range covered 3.2 sigma.
      - moderate
-     - Not fixed in the first cut. All 50 samples lie inside the range. A
-       larger stage-1 pair is the fix, at some cost in bandwidth, since the
-       three stages share one cell.
-     - ``make offset-sweep``; offset_untrimmed and offset_residual over 8
-       samples (cal testbench)
+     - The stage-1 pair has 12 um2 of gate (6 um2 in the first cut), and the
+       trim range is at least 15.2 mV from code 32 to either end (finding 18).
+     - ``make offset-sweep``, result below; dac_range row; offset_untrimmed
+       and offset_residual over 8 samples (cal testbench)
    * - 15
      - The plan expected a negative dac step to fail the dac_step row. The row
        has a lone maximum, and signoff fails a negative figure only when its
@@ -137,6 +140,117 @@ while the first cut was simulated and are kept here in the same form.
        prints the signed step, so the reversal shows there as a negative
        figure.
      - planted fault tests/faults/reversed_trim.patch against function_tt
+
+   * - 16
+     - The closed input short measured 1.1 kohm at tt, 0.7 kohm at ss_hot and
+       15 kohm at ss_cold, because a transmission gate at mid-rail from 1.71 V
+       has no overdrive. With the far end idling at +5 mV at the pins, the
+       search trimmed it out as offset. The whole-circuit bench kept the far
+       end quiet, so it passed.
+     - serious
+     - The short is a 3.3 V native nfet with its body at vss, 5.0 ohm at
+       ss_hot and about 300 fF a pin. The whole-circuit bench holds the far end
+       at +2 mV at the open pins during the search, the trim-only bench at
+       -2 mV. The short costs about 1.2% of the bandwidth seen from the source
+       at ff_cold and at ff, 1.71 V, 105 C; the ac bench, which measures from
+       the pins, does not see it.
+     - short_on row at every corner (short testbench); function and
+       offset_residual (cal testbench, +2 mV); trim_far_end row at every corner
+       (trim testbench, -2 mV)
+   * - 17
+     - The trim current followed the PTAT bias while the offset does not, so
+       with the code held, 5 of 8 samples trimmed at ss_cold were 1.2 to 2.5 mV
+       off at ss_hot. Each run trimmed and measured at one temperature.
+     - serious
+     - la_bias takes the trim cells' current from the input itrim. The bench's
+       itrim is a voltage over res_high_po with a fifth of it PTAT, because a
+       flat voltage left the hot step 10.5% below the cold one.
+     - trim_held and trim_step_ratio rows, 8 samples at ss_cold (hold
+       testbench)
+   * - 18
+     - With the PTAT cells the trim range at ss_cold was 32 steps of 0.31 mV,
+       9.9 mV or 2.6 sigma. CI's sample 2 (-12.0 mV untrimmed) would rail
+       there.
+     - serious
+     - itrim is set from the corner with the smallest range, so the range from
+       code 32 to either end is at least 15.2 mV and the largest step at most
+       0.6 mV at every corner.
+     - dac_step and dac_range rows at every corner (dac testbench); the
+       crossings
+   * - 19
+     - At a slow nfet with low resistors (fs or ss, 1.71 V, -20 or 105 C) the
+       second tail left saturation by 43 to 117 mV, the gain fell to 25.8 to
+       27.4 dB and the swing to 166 to 216 mVppd.
+     - serious
+     - fs_cold is a corner of the lock, and every tail keeps 50 mV at every
+       corner (finding 12).
+     - every row at fs_cold; tail_margin row; the crossings
+   * - 20
+     - The fast hot high-resistor crossing had 1.58 GHz and 20.5 ps on the
+       schematic, before extraction.
+     - moderate
+     - Recorded outside CI with the extracted core (finding 26).
+     - ``make crossings``, table in the README
+   * - 21
+     - The comparator bench fed the StrongARM at 1.65 V, where in raklim it
+       sits behind the sense follower at 0.83 to 1.11 V.
+     - moderate
+     - The cmp testbench builds the sense path from the cells at each corner's
+       common mode and nulls the path's own offset before its ramp. No resize
+       was needed.
+     - cmp_offset row, 20 samples at tt; a clean decision at every corner
+   * - 22
+     - The stab bench retyped la_core and raklim, so a fault in their netlists
+       never reached it, and it printed the loop gain at the 20 GHz sweep end,
+       where voltage injection reads high.
+     - moderate
+     - tools/loop_break.tcl writes loop-break copies of ch_stage, la_core and
+       raklim from their files, and the bench combines voltage and current
+       injection, which holds at every frequency.
+     - stability row at every corner (stab testbench); tests/loop_break.test
+   * - 23
+     - Breaking one follower gate of a stage would leave the other half loop
+       closed and read L / (2 + L) instead of L, so a stage with a 28 degree
+       margin could print 180 degrees.
+     - none
+     - Does not hold: the stab testbench opens both follower gates of a stage
+       together, drives them differentially and takes the loop gain from the
+       differential return.
+     - stability row at every corner (stab testbench)
+   * - 24
+     - The bias currents were ideal from t = 0, 300 ns before reset, so a slow
+       bias line could not show. The tail gates on vbn now total about 41 pF,
+       which behind the first cut's 1 kohm filter settles in about 60 ns per
+       time constant.
+     - moderate
+     - Both bench currents rise with vdd. The trim-only bench releases reset
+       200 ns after they are valid, with no ramp, and the vbn filter resistor
+       is 100 ohm.
+     - trim_far_end row at every corner (trim testbench)
+   * - 25
+     - Size comments disagreed with the simulated operating point (la_bias
+       said 25 uA and 1.56 uA a unit where tt gave 21.8 and 1.37 uA, and the
+       driver and termination were off too).
+     - minor
+     - Every size comment was rewritten from the operating point at tt of the
+       final sizes.
+     - operating point at tt, read when the comments were written
+   * - 26
+     - Extraction of the first drawing cost 13 to 17% of the bandwidth: 1.41
+       GHz at ss_hot and 1.405 GHz at ss_cold against the 1.5 GHz row.
+     - serious
+     - Layout changes and a circuit trade (finding in the design notes): the
+       level shifters carry 1.5 times the current, the input pairs are 80 um,
+       the driver pair 160 um with 130 ohm loads.
+     - bandwidth and gdv rows on the extracted core at every corner
+   * - 27
+     - In the extracted core the tails cannot be probed by device, and the
+       inner nets carry flat names, so the tail margin went unmeasured.
+     - moderate
+     - The ac testbench takes Vdsat from the bias diode, of which every tail
+       and sink is a mirror at the same length and density, and reads the
+       tail nodes by their extracted names.
+     - tail_margin row on the extracted core
 
 Untrimmed offset over 50 samples
 --------------------------------

@@ -1,14 +1,4 @@
 #!/usr/bin/env tclsh
-#
-# Cherry-Hooper stage gain with equal pair currents I0, after 'Design of a
-# 0.13 um SiGe Limiting Amplifier with 14.6 THz Gain-Bandwidth-Product',
-# section 3, equations 4 and 7 to 9. The bipolar term I0 / (2 VT + re I0) is
-# replaced by gm, the transconductance of one pair device at I0/2:
-#
-#   G  = (1 + R2/R1) (1 + gm Rf) / (1 + 1/(gm R1))
-#   Rf = G (Vsw + 2 (1 + R2/R1) I0/gm) / (gm Vsw (1 + R2/R1)) - 1/gm
-#
-# with the swing Vsw = 2 (R1 + R2) I0.
 
 namespace eval stage {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -23,8 +13,12 @@ namespace eval stage {
         simulate yes]
 }
 
-# math
-
+# stage gain and its inverse for Rf, after 'Design of a 0.13 um SiGe Limiting
+# Amplifier with 14.6 THz Gain-Bandwidth-Product', section 3, equations 4 and 7
+# to 9, with gm of one pair device at I0/2 in place of the bipolar term
+# I0 / (2 VT + re I0), and the swing Vsw = 2 (R1 + R2) I0:
+#   G  = (1 + R2/R1) (1 + gm Rf) / (1 + 1/(gm R1))
+#   Rf = G (Vsw + 2 (1 + R2/R1) I0/gm) / (gm Vsw (1 + R2/R1)) - 1/gm
 proc stage::gain {ratio r1 rf gm} {
     expr {(1.0 + $ratio) * (1.0 + $gm * $rf) / (1.0 + 1.0 / ($gm * $r1))}
 }
@@ -326,7 +320,8 @@ proc stage::deck {options sets cell_text bias_path library data_path} {
             [cell_copy $cell_text $index [lengths $entry $widths]] \
             "vdd$index vdd$index 0 [dict get $options vdd]" \
             "ibias$index vdd$index ibias$index [dict get $options ibias]" \
-            "xbias$index vdd$index 0 ibias$index vbn$index vbp$index la_bias" \
+            "itrim$index itrim$index 0 35u" \
+            "xbias$index vdd$index 0 ibias$index itrim$index vbn$index vbp$index la_bias" \
             "vcm$index cm$index 0 [dict get $options cm]" \
             "vinp$index inp$index cm$index dc 0 ac 0.5" \
             "vinn$index inn$index cm$index dc 0 ac 0.5 180" \

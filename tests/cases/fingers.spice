@@ -1,0 +1,9 @@
+* three fingers of one pair device, one with drain and source swapped, a finger on another gate and a capacitor
+.subckt pair vdd vss inp inn xp xn tail
+X0 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 tail inp xp vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2.5 as=1.5 ps=7.5 w=5 l=0.15
+X2 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=1k pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X3 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X4 xp xp sky130_fd_pr__res_generic_po w=2 l=11.29
+C0 xp xn 3.8f
+.ends pair
