@@ -19,10 +19,10 @@ vvtt vtt 0 pwl(0 0 20n {vtt})
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst_n 0 pwl(0 0 300n 0 300.1n {vdd})
 
-* open-circuit differential drive: a slow ramp during reset for the untrimmed offset, the far end
+* open-circuit differential drive: a slow ramp late in reset for the untrimmed offset, the far end
 * idling at +4 mV (+2 mV at the open pins) during the search, a second ramp after the search for
 * the residual, then prbs7 of 20 mVppd (10 mVppd at the pins)
-vramp ramp 0 pwl(0 0 80n -0.05 280n 0.05 290n 0.004 860n 0.004 870n -0.006 970n 0.006 970.1n 0)
+vramp ramp 0 pwl(0 0 120n -0.05 280n 0.05 290n 0.004 860n 0.004 870n -0.006 970n 0.006 970.1n 0)
 vdata enable 0 pwl(0 0 969.9n 0 970n 1)
 bsp srcp 0 v = v(vtt) + 0.5 * v(ramp) + 0.005 * (2 * v(prbs) - 1) * v(enable)
 bsn srcn 0 v = v(vtt) - 0.5 * v(ramp) - 0.005 * (2 * v(prbs) - 1) * v(enable)
@@ -46,7 +46,7 @@ let pins = v(inp) - v(inn)
 * an offset beyond a ramp leaves its measure failed and its figure unprinted
 let untrimmed = 1
 let residual = 1
-meas tran untrimmed find pins when out=0 cross=1 from=80n to=280n
+meas tran untrimmed find pins when out=0 cross=1 from=120n to=280n
 meas tran residual find pins when out=0 cross=1 from=870n to=970n
 if abs(untrimmed) < 0.5
   let offset_untrimmed_mv = 1000 * untrimmed
