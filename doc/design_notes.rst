@@ -46,7 +46,7 @@ follower's Vgs, the Rf drop, the second pair's Vgs and the tail's Vdsat. Across
 stages, the ls_follower output (0.81 V at the slow corners) sets the source
 of the next input pair and of the driver pair, so the stage-2 and stage-3
 first tails and the driver tail were also in triode. Every mirror now runs at
-a quarter of the first cut's density (the bias diode is 64/0.5), which brought
+a quarter of the first cut's density (64/0.5 for each 100 uA), which brought
 the tail Vdsat from 136 mV to 82 mV at tt. The ls_follower devices are
 170 um wide, the feedback followers 320 um and their sinks carry half the
 current. The smallest tail margin is now printed by the ac testbench at every
@@ -79,9 +79,10 @@ Trim step over temperature
 With itrim a flat voltage over res_high_po, the trim step at ss_hot was 10.5%
 smaller than at ss_cold. The step is 2 Iu / gm1, and gm1 of a moderately
 inverted pair falls more slowly than 1/T, so the flat cell current lags.
-The bench's trim reference now has a fifth of its voltage PTAT, and the
-trim_step_ratio row holds the ratio of the steps at 105 C and -20 C within 2%
-(1.007 at ss_cold). With the ratio fixed at a fixed vtt, the hot step depends
+The bench's trim reference now has part of its voltage PTAT (a quarter since
+the bias mirror changed, see below), and the trim_step_ratio row holds the
+ratio of the steps at 105 C and -20 C within 2% (0.988 to 1.009 over 8
+samples at ss_cold). With the ratio fixed at a fixed vtt, the hot step depends
 slightly on vtt, because the ss_hot corner has vtt at 1.05 V.
 
 Input short at mid-rail
@@ -123,6 +124,33 @@ therefore differ at the process corners (the input-pair current by about 6% at
 fs_cold), and the extracted core has about 0.5 dB less gain at fs_cold than
 its schematic. At tt the two agree. The extracted netlist is the one signed
 off.
+
+Bias line slewing at power-up
+-----------------------------
+
+With every mirror at a quarter of the first cut's density, vbn carries about
+41 pF of tail gates. Fed by the 100 uA bias diode alone, it slewed for about
+275 ns after vdd, longer than the 200 ns reset of the calibration conditions.
+The whole-circuit run showed it first: its untrimmed-offset ramp began at
+80 ns, while the chain was still waking up, and read -22 mV on 4 of 8
+samples whose trimmed residuals were all below 0.7 mV. la_bias now mirrors
+ibias up four times through a pmos mirror into a 256/0.5 main diode, which
+charges vbn at 0.4 mA, and the untrimmed ramp starts at 120 ns. The nmos
+drain of that mirror sits about 0.1 V below the reference diode's, and 4x the
+width gave 3.86x the current, so it is 4.25x wide. Its ratio also drifts with
+temperature, which moved the trim step ratio by about 2.5% and brought the
+PTAT share of itrim from a fifth to a quarter.
+
+Offset drift over temperature
+-----------------------------
+
+With the step ratio within 2%, the held trim still missed 1 mV on 2 of 8
+samples at ss_cold (1.07 and 1.56 mV). In those samples the code found at
+-20 C and the code found at 105 C differ by up to 3 steps: the offset itself
+moves by about 1.5 mV over the range in the kit's mismatch model, although
+the untrimmed offsets are only -2.2 to +2.7 mV at tt. A half-step shift of the
+trim codes would centre the quantisation but cannot remove a drift of that
+size. The row stays open with its best figure.
 
 Held trim in one run
 --------------------

@@ -163,8 +163,11 @@ simulated, and from the work that followed it.
        off at ss_hot. Each run trimmed and measured at one temperature.
      - serious
      - la_bias takes the trim cells' current from the input itrim. The bench's
-       itrim is a voltage over res_high_po with a fifth of it PTAT, because a
-       flat voltage left the hot step 10.5% below the cold one.
+       itrim is a voltage over res_high_po with a quarter of it PTAT, because a
+       flat voltage left the hot step 10.5% below the cold one. The steps now
+       agree within 1.2%, but the offset of some samples drifts by up to
+       1.5 mV over the range, and the held trim misses 1 mV on 2 of 8 samples
+       (1.56 mV at worst). The row is open in signoff/pending.
      - trim_held and trim_step_ratio rows, 8 samples at ss_cold (hold
        testbench)
    * - 18
@@ -219,13 +222,14 @@ simulated, and from the work that followed it.
      - stability row at every corner (stab testbench)
    * - 24
      - The bias currents were ideal from t = 0, 300 ns before reset, so a slow
-       bias line could not show. The tail gates on vbn now total about 41 pF,
-       which behind the first cut's 1 kohm filter settles in about 60 ns per
-       time constant.
+       bias line could not show. Once ramped with vdd, the 41 pF of tail gates
+       on vbn slewed for about 275 ns from the 100 uA diode, past the 200 ns
+       reset.
      - moderate
-     - Both bench currents rise with vdd. The trim-only bench releases reset
-       200 ns after they are valid, with no ramp, and the vbn filter resistor
-       is 100 ohm.
+     - Both bench currents rise with vdd. la_bias mirrors ibias up four times
+       so vbn charges at 0.4 mA, the vbn filter resistor is 100 ohm, and the
+       trim-only bench releases reset 200 ns after the currents are valid,
+       with no ramp.
      - trim_far_end row at every corner (trim testbench)
    * - 25
      - Size comments disagreed with the simulated operating point (la_bias

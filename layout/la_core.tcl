@@ -56,22 +56,21 @@ set cursor 0.0
 set widest 0.0
 set straps {}
 
-proc stack_fet {row} {
+proc stack_row {kind row} {
     global cursor widest
-    lassign [lay::fet_row_extent $row] half below above
+    lassign [lay::${kind}_row_extent $row] half below above
     set y [expr {$cursor + $below}]
-    lay::fet_row $row 0 $y
+    lay::${kind}_row $row 0 $y
     set cursor [expr {$y + $above + 0.6}]
     set widest [expr {max($widest, $half)}]
 }
 
+proc stack_fet {row} {
+    stack_row fet $row
+}
+
 proc stack_res {row} {
-    global cursor widest
-    lassign [lay::res_row_extent $row] half below above
-    set top [expr {$cursor + $below}]
-    lay::res_row $row 0 $top
-    set cursor [expr {$top + $above + 0.6}]
-    set widest [expr {max($widest, $half)}]
+    stack_row res $row
 }
 
 proc stack_strap {net} {

@@ -4,7 +4,7 @@
 * input pair
 xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; w l of 12 um2 for the untrimmed offset, near weak inversion, 8.6 mS at 0.47 mA
 xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 10x the bias diode, 0.94 mA at tt, low density so vdsat stays near 80 mV
+xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 2.5x the main bias diode, 0.94 mA at tt, low density so vdsat stays near 80 mV
 
 * feedback and load resistors, traded for bandwidth against the gain at fs_cold
 xrfp fp xp sky130_fd_pr__res_generic_po w=2 l=11.29   ; rf 280 ohm, 0.11 V drop at tt, 0.15 V at ss_hot

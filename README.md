@@ -20,7 +20,7 @@ no offset-cancellation loop, so its group delay is flat down to DC.
                                  raklim_cal  <-- dec -- strongarm <-- rc_lpf <--------------------------------+
         short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
  ibias (100 uA at 27 C, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink)
- itrim (35 uA at 27 C, a fifth PTAT, over res_high_po) -> la_bias -> vbp (trim_dac)
+ itrim (35 uA at 27 C, a quarter PTAT, over res_high_po) -> la_bias -> vbp (trim_dac)
 ```
 
 ## Results
@@ -43,18 +43,19 @@ testbench of `signoff/raklim.toml` simulates its extracted netlist.
 | trim_dac | vdd vss vbp code5 .. code0 outp outn | 6-bit binary PMOS current-steering DAC |
 | rc_lpf | vss inp inn outp outn | series res_high_po and MIM capacitor a side |
 | strongarm | vdd vss inp inn clk dec | StrongARM latch with a NAND set-reset latch |
-| la_bias | vdd vss ibias itrim vbn vbp | NMOS diode for ibias, PMOS diode for itrim |
+| la_bias | vdd vss ibias itrim vbn vbp | ibias mirrored up four times into the main NMOS diode, PMOS diode for itrim |
 
 The ports of raklim are vdd, vss, vtt, inp, inn, outp, outn, ibias, itrim,
 code5 to code0, cmp_clk, short and dec. trim_dac outp is wired to stage-1 xn,
 so raising the code raises v(outp) - v(outn). The offset sense path takes its
 own ls_follower, so the low-pass capacitors stay off the signal path.
 
-Every tail and sink mirrors the 64/0.5 bias diode at the same length, at a
-density low enough that its Vdsat is about 80 mV at tt. The trim cells mirror a
-PMOS diode fed by itrim, so the step (2 Iu / gm1) follows the ratio of two
-voltages over the same resistor type. itrim is a fifth PTAT because gm1 of the
-moderately inverted input pair falls more slowly than 1/T.
+Every tail and sink mirrors the 256/0.5 main diode of la_bias, which carries
+ibias mirrored up four times so that the 41 pF of tail gates charges within the
+reset, at a density low enough that the tail Vdsat is about 80 mV at tt. The
+trim cells mirror a PMOS diode fed by itrim, so the step (2 Iu / gm1) follows
+the ratio of two voltages over the same resistor type. itrim is a quarter PTAT
+because gm1 of the moderately inverted input pair falls more slowly than 1/T.
 
 The search logic `rtl/raklim_cal.sv` holds the code at 32 in reset, then sets
 each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
