@@ -259,11 +259,10 @@ simulated, and from the work that followed it.
 Untrimmed offset over 50 samples
 --------------------------------
 
-``make offset-sweep`` runs the offset testbench at tt over 50 mismatch samples.
-The result of its last run is recorded here.
-
-The run on the first cut (schematic, tt, samples 1 to 50 of ``signoff sim``)
-gave a mean of -0.61 mV and a sigma of 3.81 mV, from -9.02 mV to +6.50 mV.
-Every sample lies inside the trim range of +-12.2 mV at tt, which is 3.2 sigma.
-The sigma is 3% over the 3.7 mV budget of the plan. The stage-1 pair alone
-accounts for about 3.2 mV of it.
+``make offset-sweep`` runs the offset testbench at tt over 50 mismatch samples
+of ``signoff sim`` (la_core extracted, the other cells schematic). Its last
+run, on 2026-12-22 on the circuit of this table, gave a mean of -0.15 mV and a
+sigma of 3.26 mV, from -7.60 mV to +7.47 mV. The trim range from code 32 to
+the nearer end is at least 15.66 mV at every corner (dac testbench), 4.8 sigma,
+and every sample lies inside it. The first cut gave a sigma of 3.81 mV
+(-9.02 mV to +6.50 mV) with a range of +-12.2 mV at tt.
