@@ -25,7 +25,54 @@ no offset-cancellation loop, so its group delay is flat down to DC.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are those of `signoff run signoff/raklim.toml` as `make test`
+ran it from `.ci/run` on a fresh clone on 2026-12-22, in
+`build/signoff/raklim/spec/table.md`. la_core (the three stages and their
+followers) is simulated from its drawn layout, extracted by Magic with
+capacitance only and its fingers merged back into the schematic's devices
+(`tools/merge_fingers.tcl`). Every other cell is its schematic, so signoff
+prints these figures as "on the schematic". No figure comes from the
+real-number model, which is not built yet. The corners are those of the locked
+limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, resistors and capacitors
+high), ss_hot (1.71 V, 105 C, high), ff_cold (1.89 V, -20 C, low) and fs_cold
+(1.71 V, -20 C, low).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Differential gain | at least 30 dB | 38.1 | 35.4 | 41.6 | 35.0 | 31.2 | met |
+| -3 dB bandwidth | at least 1.5 GHz | 1.85 | 1.53 | 1.57 | 2.11 | 1.85 | met |
+| Group delay variation, 1 MHz to 1 GHz | at most 25 ps | 8.0 | 13.8 | 17.6 | 2.9 | 5.6 | met |
+| Phase margin of the follower loops | at least 45 deg | 180 | 180 | 180 | 180 | 180 | met, loop gain under 0 dB |
+| Output swing, 2 Gb/s PRBS7 of 10 mVppd | at least 300 mVppd | 652 | 485 | 946 | 448 | 311 | met |
+| Vertical eye, 2 Gb/s | at least 70 % | 98.2 | 99.3 | 99.7 | 99.6 | 97.8 | met |
+| Vertical eye, 2.5 Gb/s (stretch) | at least 50 % | 99.0 to 99.9 over the corners | | | | | met |
+| Noise at the pins to 2 GHz, from .noise (stretch) | at most 400 uVrms | 157 | 154 | 174 | 146 | 163 | met |
+| Largest trim step at the pins | at most 0.6 mV | 0.51 | 0.53 | 0.51 | 0.52 | 0.57 | met |
+| Bit errors after the power-up trim, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Supply current, vdd and vtt | at most 24 mA | 15.4 | | | | | met |
+| Smallest tail margin (own row) | at least 50 mV | 221 | 90 | 51.7 | 333 | 61 | met |
+| Trim range from code 32 (own row) | at least 15.2 mV | 15.66 | 16.01 | 15.67 | 15.95 | 17.01 | met |
+| Closed input short (own row) | at most 8 ohm | 3.2 | 3.0 | 5.0 | 2.3 | 2.9 | met |
+| Residual after a trim with the far end at -2 mV (own row) | at most 1 mV | 0.27 | 0.27 | 0.27 | 0.27 | 0.27 | met |
+
+| Row over mismatch | Limit | Figure | Status |
+|---|---|---|---|
+| Comparator offset, sigma of 20 samples at tt | at most 3 mV | 1.93 mV | met |
+| Residual offset after the trim, 8 samples at tt, far end at +2 mV | at most 1 mV | 0.16 to 0.62 mV | met |
+| Offset before the trim, 8 samples at tt (reported) | none | -2.2 to +2.7 mV | reported |
+| Trim held from -20 C to 105 C and back, 8 samples at ss_cold (own row) | at most 1 mV | 0.24 to 1.56 mV, 2 samples over | open, in `signoff/pending` |
+| Trim step at 105 C over -20 C, 8 samples at ss_cold (own row) | 0.98 to 1.02 | 0.988 to 1.009 | met |
+
+The gain, bandwidth, group delay and tail margin at fs_cold and ss_hot are
+where the design is tightest. `make offset-sweep` gave a sigma of 3.26 mV over
+50 samples at tt (see `doc/design_review.rst`). The crossings outside CI are
+in the table below.
+
+`.ci/run` on a fresh clone took 7 minutes 53 seconds of wall time and 42 CPU
+minutes on 8 cores, of which the spec check of raklim took about 5 minutes and
+its planted fault 2 minutes. The longest testbench is cal, the whole circuit,
+at about 1.7 minutes a run (1.1 us of simulated time), and the trim-only run
+takes under half a minute.
 
 ## Cells
 
@@ -81,9 +128,35 @@ signoff/la_core.toml`: DRC in KLayout and Magic, LVS against
 `spice/la_core.spice`, extraction (capacitance only), the core's own gain row
 at four corners, and the planted layout fault
 (`tests/faults/crossed_second_pair.patch`, second-pair gates from the wrong
-sides), which LVS catches. The core is 57.2 um by 630.2 um.
+sides), which LVS catches. The core is 57.2 um by 664.3 um (38,000 um2).
 
 ![la_core](doc/la_core_layout.png)
+
+## Crossings
+
+`make crossings` runs ac, stab, dac, eye, cal (no mismatch) and short at the
+crossings of the operating ranges in `tb/crossings.toml`, which CI does not
+run. The table is from its run of 2026-12-22 on this circuit, with la_core
+simulated from Magic's extraction finger by finger and the other cells as
+schematics (46 minutes of wall time, 323 CPU minutes on 8 cores). vtt is
+0.95 V at the slow cold crossing and 1.05 V at the others.
+
+| Crossing | Gain dB | BW GHz | GDV ps | Tail margin mV | Step mV | Range mV | Swing mVppd | Eye % | Bit errors | Residual mV | Short ohm |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -20 C, low R | 31.5 | 1.93 | 6.1 | 64.7 | 0.562 | 16.51 | 318 | 98.2 | 0 | 0.26 | 2.98 |
+| ss, 1.71 V, 105 C, low R | 37.0 | 1.97 | 7.8 | **23.8** | 0.553 | 16.63 | 618 | 99.6 | 0 | 0.27 | 5.03 |
+| fs, 1.71 V, 105 C, low R | 36.8 | 1.93 | 7.4 | **27.0** | 0.556 | 16.86 | 616 | 97.2 | 0 | 0.28 | 4.95 |
+| ff, 1.89 V, -20 C, high R | 38.5 | 1.74 | 8.0 | 352 | 0.481 | **14.70** | 629 | 99.6 | 0 | 0.26 | 2.32 |
+| ff, 1.89 V, 105 C, high R | 44.6 | 1.66 | 4.3 | 341 | 0.467 | **14.39** | 1158 | 99.7 | 0 | 0.25 | 3.70 |
+| ff, 1.71 V, 105 C, high R | 42.5 | 1.65 | 9.8 | 228 | 0.486 | **14.89** | 1015 | 99.6 | 0 | 0.26 | 4.07 |
+| sf, 1.71 V, 105 C | 40.6 | 1.92 | 7.8 | 199 | 0.505 | 15.31 | 890 | 98.1 | 0 | 0.26 | 4.15 |
+| tt, 1.89 V, 105 C | 42.3 | 1.88 | 5.8 | 252 | 0.502 | 15.44 | 1014 | 98.4 | 0 | 0.27 | 4.06 |
+
+Every locked row holds at every crossing, and the phase margin is 180 degrees
+(loop gain under 0 dB) at each. Two rows of the design's own are missed and
+listed in `signoff/pending`: the tail margin with a slow nfet and low resistors
+hot, and the trim range at ff with high resistors, where the step is smallest.
+The 50-sample sweep's sigma of 3.26 mV asks for 13.0 mV of range.
 
 ## Use
 
@@ -139,4 +212,21 @@ into `build/stab/` for the stab testbench.
 
 ## Status
 
-STATUS_TEXT
+The run of `signoff/raklim.toml` ends in `SIGNOFF OPEN`: every locked
+transistor row is met at the five corners with la_core extracted, and what is
+not met or not built is listed in `signoff/pending` with its reason. That list
+holds the held trim (the offset of some samples drifts by up to 1.5 mV over
+temperature), the real-number model and its bandwidth row, the logic testbench
+and reset test, the OpenROAD flow of the search logic, the datasheet, and the
+planted faults that come with those parts. `signoff/la_core.toml` ends in
+`SIGNOFF OPEN` too: DRC is clean, LVS matches and the planted layout fault is
+caught, but the core alone gives 22.5 dB at fs_cold against its own 25 dB row,
+because gain moved from the core to the driver when the chain was traded for
+extracted bandwidth. The two crossing misses are listed there as well.
+
+Two planted faults are in place: `tests/faults/reversed_trim.patch` wires the
+trim DAC to stage 1 the wrong way round and fails function_tt, and
+`tests/faults/crossed_second_pair.patch` crosses the second pair's gates in the
+layout script and fails LVS. Design failures met so far are in
+`doc/design_notes.rst`, and the review table of the plan, the first cut and
+this circuit is in `doc/design_review.rst`.
