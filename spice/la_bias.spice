@@ -4,7 +4,7 @@
 * ibias mirrored up four times, so the main diode charges the tail gates at 400 uA
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; takes the 100 uA bench current
 xma up ibias vss vss sky130_fd_pr__nfet_01v8 w=272 l=0.5 nf=34 ad=39.44 as=41.76 pd=281.86 ps=298.44   ; 0.4 mA; its drain sits below the reference's, where 4x the width gave 3.86x
-xmpd up up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; pmos mirror, 0.8 V of vsg at 0.4 mA
+xmpd up up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; pmos mirror at 0.4 mA
 xmpc main up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * main diode, unit for every tail and sink at low density
