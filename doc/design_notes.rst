@@ -115,6 +115,28 @@ recovered in the circuit: the ls_follower sinks carry 1.5 times the current,
 the input pairs shrank from 100 to 80 um, and the driver pair grew to 160 um
 with 130 ohm loads to keep the swing at fs_cold.
 
+Run time of the extracted core
+------------------------------
+
+Magic extracts every finger of a transistor as a device of its own, 1266 in
+la_core. With that netlist a dac run took 12 minutes, an offset run 3 minutes
+and a comparator sample nearly 3, so the signoff run would have passed its
+120 CPU-minute budget several times over. ``tools/merge_fingers.tcl`` writes
+the fingers that share their nets back as one device of the schematic's form,
+53 in all, and keeps every capacitor. signoff/raklim.toml simulates that
+netlist, and the whole run takes about 40 CPU minutes. The crossings and the
+core's own configuration keep Magic's netlist.
+
+Core gain after the bandwidth trade
+-----------------------------------
+
+Trading gain for extracted bandwidth moved gain from la_core into the driver,
+whose pair grew to 160 um and whose loads to 130 ohm (about 8 dB in place of
+the 5 dB budget). The core alone now gives 22.5 dB at fs_cold against the
+25 dB row of signoff/la_core.toml, which took the driver's 5 dB from the
+30 dB of the specification. The whole amplifier keeps 31.2 dB there. The row
+stays open in signoff/pending.
+
 Corner models of fingered devices
 ---------------------------------
 

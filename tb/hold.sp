@@ -75,6 +75,7 @@ while t < 2
   meas dc null0 find pins when out=0
   set null0_v = "$&null0"
   setplot $results
+  destroy $sweep
   alterparam trim_code = 63
   reset
   option temp=$&celsius

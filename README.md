@@ -31,7 +31,10 @@ ran it from `.ci/run` on a fresh clone on 2026-12-22, in
 followers) is simulated from its drawn layout, extracted by Magic with
 capacitance only and its fingers merged back into the schematic's devices
 (`tools/merge_fingers.tcl`). Every other cell is its schematic, so signoff
-prints these figures as "on the schematic". No figure comes from the
+prints these figures as "on the schematic". The phase margin is the one
+exception: the stab testbench opens the follower loops in copies of the
+schematics of ch_stage, la_core and raklim, so its figures come from the
+schematic of la_core. No figure comes from the
 real-number model, which is not built yet. The corners are those of the locked
 limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, resistors and capacitors
 high), ss_hot (1.71 V, 105 C, high), ff_cold (1.89 V, -20 C, low) and fs_cold
