@@ -4,7 +4,7 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 
-.PHONY: all build stage sim cal offset-sweep crossings test clean
+.PHONY: all build stage sim cal model datasheet offset-sweep crossings test clean
 
 all: build
 
@@ -32,6 +32,16 @@ sim: build
 # whole circuit at typical with one mismatch draw
 cal: build
 	tclsh tools/run_sample.tcl cal $(SEED)
+
+# model parameters from the blocks at one corner, and the model's bandwidth against the chain's
+model: build
+	corner=$$(tclsh tools/corner.tcl "$(CORNER)" "$(TEMP)") && \
+		$(SIGNOFF) sim signoff/raklim.toml model --corner $$corner --at temp=$(TEMP) --out build/model && \
+		cat build/model/spec/model/$$corner*/model.par
+
+# tables and plots of doc/datasheet.rst from the last sign-off runs
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff doc/datasheet
 
 # untrimmed offset over 50 mismatch samples
 offset-sweep: build

@@ -257,3 +257,35 @@ briefly high, and the set-reset latch loaded the two outputs differently
 depending on the state it held. Two inverters now stand on each side between
 the latch and the set-reset latch. The first switches at 0.59 to 0.66 V,
 below the dip, and both sides see the same load.
+
+Search truncated the residual
+-----------------------------
+
+The logic testbench, with the model's offset, step and comparator, found the
+final code one below the nearest in 13 of 38 offsets: a search on the sign of
+the output ends at the highest code whose residual is not above zero, so the
+residual lay between minus one step and zero. The logic cannot round, as the
+comparator gives only a sign. trim_dac now has one more unit that goes to
+stage-1 xp while the short is closed and to vss after it, which moves the
+search half a step down. The held code then leaves at most half a step, and
+the residual over 8 samples at tt fell from 0.16 to 0.62 mV to 0.01 to
+0.32 mV (``signoff sim ... cal --corner tt``). The held trim over temperature
+improved from 1.56 mV to 1.07 mV at worst, still over 1 mV on 2 of 8 samples.
+
+Model bandwidth from a phase fit
+--------------------------------
+
+The first fit of each block's second-order section used the real and
+imaginary parts of its response. Every block has more phase than two poles
+give (stage 1 is at -113 degrees at its own -3 dB point), so the phase pulled
+the sections to a Q of 0.85, and the model's bandwidth came out 2.19 GHz
+against 1.85 GHz for the chain at tt. The sections are now fitted to the
+magnitude alone, below 1.5 times the chain's bandwidth, and the model's
+group delay is not meant to follow the transistors.
+
+Fixed-step integration of the model
+-----------------------------------
+
+With a semi-implicit Euler step of 0.5 ps, four sections of known poles gave
+a bandwidth 1.1% low. A Heun step at the same 0.5 ps gives it within 0.05%,
+so the model keeps the 0.5 ps step that 2 Gb/s edges need.

@@ -255,6 +255,37 @@ simulated, and from the work that followed it.
        and sink is a mirror at the same length and density, and reads the
        tail nodes by their extracted names.
      - tail_margin row on the extracted core
+   * - 28
+     - A search on the sign of the output keeps the highest code whose
+       residual is not above zero, so it truncates: with a 0.5 mV step an
+       offset of -11.417 mV ended at code 54 (-0.417 mV) where code 55 leaves
+       +0.083 mV. The logic testbench found 13 such cases in 38 offsets.
+     - moderate
+     - One more DAC unit goes to stage-1 xp while the short is closed and is
+       dumped to vss after it, so the search compares half a step below the
+       held code and ends on the nearest one. The residual at tt over 8
+       samples went from 0.16 to 0.62 mV down to 0.01 to 0.32 mV.
+     - logic_bench row (model and logic), offset_residual and trim_held rows
+       (transistors)
+   * - 29
+     - The stage solver predicted a gain of 3.2 where the simulated stage gave
+       2.4, because its equation left out the feedback follower's gain and the
+       pairs' output conductance.
+     - moderate
+     - The solver takes gm, gds and gmbs of the cell's own devices from one
+       operating point through the kit's models at I0/2 and uses the half
+       circuit with the follower's gain and output resistance. It now predicts
+       within 3.6% of the simulated gain over the ten ratios of the default grid.
+     - ``make stage GAIN=3.2 SWING=0.4`` (error column), tests/stage.test
+   * - 30
+     - Fitted to the phase as well as the magnitude, a second-order section
+       per block put the model's bandwidth 18% above the chain's at tt,
+       because each block has more delay than two poles give.
+     - moderate
+     - The sections are fitted to the magnitude alone, up to 1.5 times the
+       chain's bandwidth, and a section that misses its block by more than 2%
+       there stops the model testbench.
+     - model_bw row at every corner, tests/model.test
 
 Untrimmed offset over 50 samples
 --------------------------------

@@ -6,7 +6,8 @@ xdrv vdd vss corep coren outp outn vbn cml_driver
 xbias vdd vss ibias itrim vbn vbp la_bias
 
 * trim on the stage-1 drains: dac outp to xn raises v(outp) - v(outn) with the code
-xdac vdd vss vbp code5 code4 code3 code2 code1 code0 x1n x1p trim_dac
+* the short also moves the dac half a step down for the search
+xdac vdd vss vbp code5 code4 code3 code2 code1 code0 short x1n x1p trim_dac
 
 * offset sense, buffered so the low-pass capacitors stay off the output
 xsense vdd vss outp outn bufp bufn vbn ls_follower

@@ -1,5 +1,5 @@
 * pmos current-steering trim dac
-.subckt trim_dac vdd vss vbp code5 code4 code3 code2 code1 code0 outp outn
+.subckt trim_dac vdd vss vbp code5 code4 code3 code2 code1 code0 search outp outn
 
 * bit 5, 32 units
 xmc5_0 c5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit 1/4 as in the la_bias diode, long for matching, repeated so each copy draws its own mismatch
@@ -99,6 +99,15 @@ xmsp0 outp codeb0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.
 xmsn0 outn code0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmip0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* half-step shift while the search runs
+* One more unit goes to outn while search is high and is dumped to vss after it, so the search
+* compares half a step below the held code and ends on the nearest code, not the one below.
+xmcs cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; one unit, half a step at the pins
+xmss outn searchb cs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsd vss search cs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmins searchb search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmips searchb search vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads, estimates
 cwop outp vss 5f

@@ -64,5 +64,8 @@ meas ac gd_max max delay from=1meg to=1g
 meas ac gd_min min delay from=1meg to=1g
 let gdv_ps = (gd_max - gd_min) * 1e12
 print gdv_ps
+
+* curves for the datasheet
+wrdata ac.txt hdb delay
 .endc
 .end

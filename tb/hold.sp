@@ -2,7 +2,7 @@ raklim trim held over temperature: found at one end of the range, measured at th
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
-.param vdd=1.8 vtt=1.0 trim_code=32
+.param vdd=1.8 vtt=1.0 trim_code=32 searching=0
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ vc2 code2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vc1 code1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 vc0 code0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vclk cmp_clk 0 0
-vshort short 0 0
+vshort short 0 {vdd * searching}
 
 xdut vdd 0 vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f
@@ -40,11 +40,12 @@ let found = vector(2)
 let residual = vector(2)
 let span = vector(2)
 
-* search at each end of the range as the logic does, on the chain's own output with the pins
-* at rest: set each bit from code5 down and clear it when the output is high
+* search at each end of the range as the logic does, on the chain's own output with the short
+* closed: set each bit from code5 down and clear it when the output is high
 let t = 0
 while t < 2
   let celsius = temps[t]
+  alterparam searching = 1
   let code = 0
   let bit = 32
   while bit >= 1
@@ -65,6 +66,7 @@ while t < 2
   let found[t] = code
 
   * span of the whole code range, for the step ratio
+  alterparam searching = 0
   alterparam trim_code = 0
   reset
   option temp=$&celsius

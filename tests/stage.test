@@ -21,15 +21,18 @@ proc run {args} {
 
 # gain and its inverse
 
+set ideal [dict create gm1 7.5e-3 gm2 7.5e-3 go1 0.0 go2 0.0 af 1.0 rs 0.0]
+set real_devices [dict create gm1 9.0e-3 gm2 8.15e-3 go1 0.63e-3 go2 0.55e-3 af 0.89 rs 84.2]
+
 test inverse-1 {Rf solved for a gain gives that gain back} -body {
     set misses {}
     foreach gain {1.5 3.2 4.47 8} {
-        foreach ratio {0.25 0.5 1 2 4.9 8} {
-            foreach gm {5e-3 7.5e-3 12e-3} {
+        foreach ratio {0 0.25 0.5 1 2 4.9 8} {
+            foreach devices [list $ideal $real_devices [dict replace $real_devices gm1 5e-3 af 0.7]] {
                 lassign [stage::loads 0.4 1e-3 $ratio] r1 r2
-                set rf [stage::feedback $gain 0.4 1e-3 $gm $ratio]
-                if {$rf > 0 && ![close_to [stage::gain $ratio $r1 $rf $gm] $gain 1e-12]} {
-                    lappend misses [list $gain $ratio $gm]
+                set rf [stage::feedback $gain 0.4 1e-3 $ratio $devices]
+                if {$rf > 0 && $rf < Inf && ![close_to [stage::gain $ratio $r1 $rf $devices] $gain 1e-12]} {
+                    lappend misses [list $gain $ratio $devices]
                 }
             }
         }
@@ -42,32 +45,101 @@ test inverse-2 {the loads keep the swing, Vsw = 2 (R1 + R2) I0} -body {
     list [format %.6f $r1] [format %.6f $r2] [format %.6f [expr {2 * ($r1 + $r2) * 1e-3}]]
 } -result {40.000000 160.000000 0.400000}
 
-test inverse-3 {a known set by hand, gain 3.2 at R2/R1 4 and gm 7.5 mS} -body {
-    # R1 = 40 ohm, 1 + 1/(gm R1) = 13/3, 1 + gm Rf = 3.2 (13/3) / 5
-    format %.4f [stage::feedback 3.2 0.4 1e-3 7.5e-3 4]
-} -result [format %.4f [expr {(3.2 * 13.0 / 15.0 - 1) / 7.5e-3}]]
+test inverse-3 {a known set by hand, gain 3.2 at R2/R1 4 with ideal devices of 7.5 mS} -body {
+    # R1 = 40, Z = 200 ohm, k = 0.2: Rf = 3.2 (1 + 0.2 * 1.5) / (7.5m * 7.5m * 200)
+    format %.4f [stage::feedback 3.2 0.4 1e-3 4 $ideal]
+} -result [format %.4f [expr {3.2 * 1.3 / (7.5e-3 * 7.5e-3 * 200.0)}]]
 
-test inverse-4 {a gain below what the loads give leaves Rf negative and skipped} -body {
-    set entry [lindex [stage::solve 1.2 0.4 1e-3 7.5e-3 {8}] 0]
-    list [expr {[dict get $entry rf] < 0}] [dict exists $entry skip] [dict exists $entry predicted]
-} -result {1 1 0}
+test inverse-4 {the follower's gain and resistance and the output conductances all move Rf} -body {
+    set base [stage::feedback 3.2 0.4 1e-3 4 $real_devices]
+    lmap {name value} {af 0.7 rs 150 go1 1e-3 go2 1e-3} {
+        expr {[stage::feedback 3.2 0.4 1e-3 4 [dict replace $real_devices $name $value]] != $base}
+    }
+} -result {1 1 1 1}
 
-# plain pair limit, equation 6
+test inverse-5 {a gain that the output conductance caps gives no finite Rf and is skipped} -body {
+    set entry [lindex [stage::solve 40 0.4 1e-3 $real_devices {1}] 0]
+    list [dict get $entry rf] [dict exists $entry skip] [dict exists $entry predicted]
+} -result {Inf 1 0}
 
-test pair-1 {with R2 = 0 and a large gm R1 the gain tends to 1 + gm Rf} -body {
-    set gm 7.5e-3
-    set rf 400.0
-    list [close_to [stage::gain 0 1e9 $rf $gm] [expr {1 + $gm * $rf}] 1e-6] \
-        [close_to [stage::gain 0 1e9 $rf $gm] [expr {$gm * $rf}] [expr {1.0 / ($gm * $rf)}]]
-} -result {1 1}
+# plain pair limit
 
-test pair-2 {with R2 = 0 the gain is the pair's, lowered by 1 + 1/(gm R1)} -body {
-    format %.6f [stage::gain 0 200.0 400.0 7.5e-3]
-} -result [format %.6f [expr {4.0 / (1 + 1 / 1.5)}]]
+test pair-1 {with R2 = 0 and no feedback the stage is two plain pairs, each loaded by its output conductance} -body {
+    set devices [dict replace $real_devices af 0.0]
+    set rt [expr {300.0 + 84.2}]
+    set expected [expr {9.0e-3 / (1.0 / $rt + 0.63e-3) * 8.15e-3 / (1.0 / 100.0 + 0.55e-3)}]
+    close_to [stage::gain 0 100.0 300.0 $devices] $expected 1e-12
+} -result 1
 
-test pair-3 {R2/R1 multiplies the gain by 1 + R2/R1 at a fixed R1 and Rf} -body {
-    format %.6f [expr {[stage::gain 4 100.0 300.0 7.5e-3] / [stage::gain 0 100.0 300.0 7.5e-3]}]
-} -result 5.000000
+test pair-2 {with R2 = 0 and a large loop gain the stage is the input pair loaded by Rf and rs} -body {
+    set devices [dict create gm1 7.5e-3 gm2 1e3 go1 0.0 go2 0.0 af 1.0 rs 50.0]
+    close_to [stage::gain 0 200.0 400.0 $devices] [expr {7.5e-3 * 450.0}] 1e-4
+} -result 1
+
+test pair-3 {R2/R1 multiplies the gain by 1 + R2/R1 when the loop gain is large} -body {
+    set devices [dict create gm1 7.5e-3 gm2 1e3 go1 0.0 go2 0.0 af 1.0 rs 0.0]
+    close_to [expr {[stage::gain 4 100.0 300.0 $devices] / [stage::gain 0 100.0 300.0 $devices]}] 5.0 1e-4
+} -result 1
+
+# device figures
+
+test devices-1 {given figures are read with their scales} -body {
+    stage::devices_given {gm1 9m gm2 8.15m go1 0.63m go2 0 af 0.89 rs 84.2}
+} -result {gm1 0.009000000000000001 gm2 0.008150000000000001 go1 0.00063 go2 0.0 af 0.89 rs 84.2}
+
+foreach {name text} {
+    devices-2 {gm1 9m gm2 8m go1 0 go2 0 af 0.9}
+    devices-3 {gm1 9m gm2 8m go1 0 go2 0 af 0.9 rs 80 gm5 1m}
+    devices-4 {gm1 nine gm2 8m go1 0 go2 0 af 0.9 rs 80}
+    devices-5 {gm1 9m gm2 8m go1 -1m go2 0 af 0.9 rs 80}
+    devices-6 {gm1 9m gm2 8m go1 0 go2 0 af 0 rs 80}
+    devices-7 {gm1 9m gm2}
+} {
+    test $name "refused devices: $text" -body {
+        stage::devices_given $text
+    } -returnCodes error -match glob -result "--devices*"
+}
+
+set op_text {Circuit: * ch_stage devices at I0/2
+gm1 = 9.000000e-03
+gds1 = 6.330000e-04
+gmbs1 = 1.900000e-03
+gm2 = 8.154000e-03
+gds2 = 5.532000e-04
+gmbs2 = 1.700000e-03
+gm5 = 1.000000e-02
+gds5 = 5.000000e-04
+gmbs5 = 1.500000e-03
+}
+
+test op-1 {follower gain and resistance from gm, gmbs and gds} -body {
+    set devices [stage::op_figures $op_text]
+    list [dict get $devices gm1] [dict get $devices go2] \
+        [close_to [dict get $devices af] [expr {10.0 / 12.0}] 1e-12] \
+        [close_to [dict get $devices rs] [expr {1.0 / 12e-3}] 1e-12]
+} -result {9.000000e-03 5.532000e-04 1 1}
+
+test op-2 {a missing figure fails} -body {
+    stage::op_figures [string map {"gmbs5 = 1.500000e-03" ""} $op_text]
+} -returnCodes error -result {the operating point gives no gmbs5}
+
+test op-3 {a garbled figure fails} -body {
+    stage::op_figures [string map {"gm2 = 8.154000e-03" "gm2 = nan"} $op_text]
+} -returnCodes error -result {the operating point gives gm2 as 'nan'}
+
+test op-4 {the deck biases the cell's own devices at I0/2} -body {
+    set cell {.subckt ch_stage vdd vss inp inn outp outn xp xn vbn
+xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16   ; pair
+xm3 outp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10
+xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32
+.ends}
+    set options [dict create vdd 1.8 cm 1.1 swing 0.4 i0 1e-3 corner tt]
+    set deck [stage::op_deck $options $cell /kit/sky130.lib.spice]
+    list [regexp -all -line {^i[125] s[125] 0 0.0005$} $deck] \
+        [regexp -all -line {^xq1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16$} $deck] \
+        [regexp -all -line {^xq5 supply g5 s5 0 sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32$} $deck] \
+        [regexp -all -line {^vd2 d2 0 1.7$} $deck] [regexp -all -line {^\.lib /kit/sky130.lib.spice tt$} $deck]
+} -result {3 1 1 1 1}
 
 # choice of the flattest set
 
@@ -185,13 +257,13 @@ test deck-2 {a cell without one of the six resistors is refused} -body {
 # headroom
 
 test drop-1 {a set whose R1 and Rf drop more than the stack spares is skipped} -body {
-    set sets [stage::solve 5.97 0.6 1e-3 7.5e-3 {0.5 9} 0.17]
+    set sets [stage::solve 5.97 0.6 1e-3 $ideal {0.5 9} 0.25]
     list [dict exists [lindex $sets 0] skip] [dict exists [lindex $sets 1] skip] \
-        [close_to [dict get [lindex $sets 1] rf] 300.0 1e-3]
+        [close_to [dict get [lindex $sets 1] rf] [expr {5.97 * 1.225 / (7.5e-3 * 7.5e-3 * 300.0)}] 1e-9]
 } -result {1 0 1}
 
 test drop-2 {without a drop limit no set is skipped for headroom} -body {
-    llength [lmap entry [stage::solve 5.97 0.6 1e-3 7.5e-3 {0.5 9}] {
+    llength [lmap entry [stage::solve 5.97 0.6 1e-3 $ideal {0.5 9}] {
         if {[dict exists $entry skip]} {set entry} else continue
     }]
 } -result 0
@@ -199,8 +271,9 @@ test drop-2 {without a drop limit no set is skipped for headroom} -body {
 # command line, as a child process
 
 test line-1 {the equations alone, without ngspice} -body {
-    lassign [run --gain 3.2 --swing 0.4 --ratios "1 4" --simulate no] status output
-    list $status [regexp -all -line {^\s+4\.00\s+40\.0\s+160\.0\s+236\.4\s+3\.200\s} $output]
+    lassign [run --gain 3.2 --swing 0.4 --i0 1m --ratios "1 4" --simulate no \
+        --devices "gm1 7.5m gm2 7.5m go1 0 go2 0 af 1 rs 0"] status output
+    list $status [regexp -all -line {^\s+4\.00\s+40\.0\s+160\.0\s+369\.8\s+3\.200\s} $output]
 } -result {0 1}
 
 foreach {name arguments} {

@@ -7,20 +7,33 @@ namespace eval stage {
     variable grid 0.005
     variable resistors {xr1p xr1n xr2p xr2n xrfp xrfn}
     variable defaults [dict create \
-        i0 1m gm 7.5m ratios {0.5 0.75 1 1.5 2 3 4 5 6 8} band 2g drop Inf \
+        i0 0.94m devices {} ratios {0.5 0.75 1 1.5 2 3 4 5 6 8} band 2g drop Inf \
         vdd 1.8 cm 1.1 load 20f ibias 100u corner tt \
         cell spice/ch_stage.spice bias spice/la_bias.spice work build/stage \
         simulate yes]
 }
 
-# stage gain and its inverse for Rf, after 'Design of a 0.13 um SiGe Limiting
-# Amplifier with 14.6 THz Gain-Bandwidth-Product', section 3, equations 4 and 7
-# to 9, with gm of one pair device at I0/2 in place of the bipolar term
-# I0 / (2 VT + re I0), and the swing Vsw = 2 (R1 + R2) I0:
-#   G  = (1 + R2/R1) (1 + gm Rf) / (1 + 1/(gm R1))
-#   Rf = G (Vsw + 2 (1 + R2/R1) I0/gm) / (gm Vsw (1 + R2/R1)) - 1/gm
-proc stage::gain {ratio r1 rf gm} {
-    expr {(1.0 + $ratio) * (1.0 + $gm * $rf) / (1.0 + 1.0 / ($gm * $r1))}
+# Stage gain and its inverse for Rf, from the small-signal half circuit of
+# ch_stage: the input pair (gm1, go1) drives xp, whose only load is Rf back to
+# the follower, the second pair (gm2, go2) drives R1 + R2, and the follower
+# takes the tap at R1/(R1 + R2) with gain af and output resistance rs. After
+# 'Design of a 0.13 um SiGe Limiting Amplifier with 14.6 THz
+# Gain-Bandwidth-Product', section 3, equations 4 and 7 to 9, with MOS
+# figures in place of the bipolar ones and the follower's gain and the pairs'
+# output conductance kept, as they cost a quarter of the gain here:
+#   Z  = (R1 + R2) || 1/go2,  k = R1 / (R1 + R2),  Rt = Rf + rs
+#   G  = gm1 gm2 Z Rt / (1 + go1 Rt + af k gm2 Z)
+#   Rf = G (1 + af k gm2 Z) / (gm1 gm2 Z - G go1) - rs
+# with R1 and R2 set by the swing, Vsw = 2 (R1 + R2) I0.
+proc stage::output_load {ratio r1 devices} {
+    expr {1.0 / (1.0 / ((1.0 + $ratio) * $r1) + [dict get $devices go2])}
+}
+
+proc stage::gain {ratio r1 rf devices} {
+    dict with devices {}
+    set z [output_load $ratio $r1 $devices]
+    set total [expr {$rf + $rs}]
+    expr {$gm1 * $gm2 * $z * $total / (1.0 + $go1 * $total + $af * $gm2 * $z / (1.0 + $ratio))}
 }
 
 proc stage::loads {swing i0 ratio} {
@@ -28,19 +41,26 @@ proc stage::loads {swing i0 ratio} {
     list $r1 [expr {$ratio * $r1}]
 }
 
-proc stage::feedback {gain swing i0 gm ratio} {
-    set k [expr {1.0 + $ratio}]
-    expr {$gain * ($swing + 2.0 * $k * $i0 / $gm) / ($gm * $swing * $k) - 1.0 / $gm}
+# Rf is Inf where the pair's own output conductance caps the gain below G
+proc stage::feedback {gain swing i0 ratio devices} {
+    dict with devices {}
+    lassign [loads $swing $i0 $ratio] r1
+    set z [output_load $ratio $r1 $devices]
+    set denominator [expr {$gm1 * $gm2 * $z - $gain * $go1}]
+    if {$denominator <= 0} {
+        return Inf
+    }
+    expr {$gain * (1.0 + $af * $gm2 * $z / (1.0 + $ratio)) / $denominator - $rs}
 }
 
 # One dict per ratio. A set whose Rf is not positive, or whose R1 and Rf drop
 # more than the stack can spare, gets the reason in skip and is neither
 # predicted nor simulated.
-proc stage::solve {gain swing i0 gm ratios {drop Inf}} {
+proc stage::solve {gain swing i0 devices ratios {drop Inf}} {
     set sets {}
     foreach ratio $ratios {
         lassign [loads $swing $i0 $ratio] r1 r2
-        set rf [feedback $gain $swing $i0 $gm $ratio]
+        set rf [feedback $gain $swing $i0 $ratio $devices]
         set entry [dict create ratio $ratio r1 $r1 r2 $r2 rf $rf]
         if {!($rf > 0) || $rf == Inf} {
             dict set entry skip [format "Rf %.1f ohm is not physical" $rf]
@@ -48,7 +68,7 @@ proc stage::solve {gain swing i0 gm ratios {drop Inf}} {
             dict set entry skip [format "R1 and Rf drop %.3f V, over the %.3f V the stack spares" \
                 [expr {($r1 + $rf) * $i0 / 2.0}] $drop]
         } else {
-            dict set entry predicted [gain $ratio $r1 $rf $gm]
+            dict set entry predicted [gain $ratio $r1 $rf $devices]
         }
         lappend sets $entry
     }
@@ -183,11 +203,14 @@ proc stage::options {arguments} {
     set text $options
 
     foreach {name unit} {gain "linear V/V" swing "V peak to peak differential" \
-            i0 A gm S band Hz vdd V cm V ibias A} {
+            i0 A band Hz vdd V cm V ibias A} {
         dict set options $name [positive $name [dict get $options $name] $unit]
     }
     if {[dict exists $given drop]} {
         dict set options drop [positive drop [dict get $given drop] V]
+    }
+    if {[dict get $options devices] ne ""} {
+        dict set options devices [devices_given [dict get $options devices]]
     }
     if {[catch {number [dict get $options load]} load] || $load < 0} {
         error "--load must be a capacitance of zero or more, got [dict get $options load]"
@@ -207,6 +230,112 @@ proc stage::options {arguments} {
     dict set options text $text
     dict set options given $given
     return $options
+}
+
+# device figures, given as "gm1 S gm2 S go1 S go2 S af V/V rs ohm"
+proc stage::devices_given {text} {
+    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {af gm1 gm2 go1 go2 rs}} {
+        error "--devices takes gm1, gm2, go1, go2, af and rs with a value each, got '$text'"
+    }
+    set devices [dict create]
+    dict for {name value} $text {
+        if {[catch {number $value} figure]} {
+            error "--devices: $name: $figure"
+        }
+        if {$name in {gm1 gm2 af} ? !($figure > 0) : !($figure >= 0)} {
+            error "--devices: $name must be [expr {$name in {gm1 gm2 af} ? "positive" : "zero or more"}], got $value"
+        }
+        dict set devices $name $figure
+    }
+    return $devices
+}
+
+# model name and sizes of one device line of the cell
+proc stage::device_line {text name} {
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s[;$].*$} $line ""]]
+        if {[string tolower [lindex $words 0]] eq $name} {
+            if {[llength $words] < 6} {
+                error "$name in the cell has no model and sizes"
+            }
+            return [list [lindex $words 5] [lrange $words 6 end]]
+        }
+    }
+    error "the cell has no device $name"
+}
+
+# The input pair device (xm1), the second pair device (xm3) and the feedback
+# follower (xm5), each at I0/2 with its body at ground and its nodes near
+# the levels that the swing gives, in one operating point.
+proc stage::op_deck {options cell_text library} {
+    set vdd [dict get $options vdd]
+    set cm [dict get $options cm]
+    set swing [dict get $options swing]
+    set half [expr {[dict get $options i0] / 2.0}]
+    set lines [list "* ch_stage devices at I0/2" ".lib $library [dict get $options corner]" \
+        "vsupply supply 0 $vdd"]
+    set probes {}
+    foreach {label name drain gate} [list 1 xm1 $cm $cm 2 xm3 [expr {$vdd - $swing / 4.0}] $cm \
+            5 xm5 supply [expr {$vdd - $swing / 8.0}]] {
+        lassign [device_line $cell_text $name] model sizes
+        if {$drain ne "supply"} {
+            lappend lines "vd$label d$label 0 $drain"
+            set drain d$label
+        }
+        lappend lines "vg$label g$label 0 $gate" "i$label s$label 0 $half" \
+            "xq$label $drain g$label s$label 0 $model [join $sizes]"
+        foreach figure {gm gds gmbs} {
+            lappend probes "let ${figure}$label = @m.xq$label.m$model\[$figure\]" "print ${figure}$label"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "op" {*}$probes ".endc" ".end"
+    join $lines \n
+}
+
+# lines "name = number" of the operating point
+proc stage::op_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(gm|gds|gmbs)([125])\s*=\s*(\S+)\s*$} $line -> figure label value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "the operating point gives $figure$label as '$value'"
+            }
+            dict set figures $figure$label $value
+        }
+    }
+    foreach label {1 2 5} {
+        foreach figure {gm gds gmbs} {
+            if {![dict exists $figures $figure$label]} {
+                error "the operating point gives no $figure$label"
+            }
+        }
+    }
+    dict with figures {}
+    set follower [expr {$gm5 + $gmbs5 + $gds5}]
+    if {!($gm1 > 0) || !($gm2 > 0) || !($gm5 > 0)} {
+        error "the operating point gives a device with no gm"
+    }
+    dict create gm1 $gm1 gm2 $gm2 go1 $gds1 go2 $gds2 af [expr {$gm5 / $follower}] rs [expr {1.0 / $follower}]
+}
+
+proc stage::operating_point {options} {
+    variable root
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set work [file normalize [file join $root [dict get $options work]]]
+    file mkdir $work
+    set deck_path [file join $work op.sp]
+    set log_path [file join $work op.log]
+    set handle [open $deck_path w]
+    puts $handle [op_deck $options [read_file [file join $root [dict get $options cell]]] $library]
+    close $handle
+    if {[catch {exec ngspice -b $deck_path >& $log_path}]} {
+        error "ngspice failed on the operating point, see $log_path"
+    }
+    op_figures [read_file $log_path]
 }
 
 # deck
@@ -418,28 +547,39 @@ proc stage::simulate {options sets} {
 # report
 
 proc stage::table {options sets} {
-    puts [format "ch_stage sets for gain %g and swing %g Vppd, I0 %g mA, gm %g mS" \
-        [dict get $options gain] [dict get $options swing] \
-        [expr {[dict get $options i0] * 1e3}] [expr {[dict get $options gm] * 1e3}]]
-    puts [format "%7s %8s %8s %8s %7s %7s %7s %7s" \
-        R2/R1 R1/ohm R2/ohm Rf/ohm G_pred G_sim BW/GHz GDV/ps]
+    set devices [dict get $options devices]
+    puts [format "ch_stage sets for gain %g and swing %g Vppd, I0 %g mA" \
+        [dict get $options gain] [dict get $options swing] [expr {[dict get $options i0] * 1e3}]]
+    puts [format "devices at I0/2: gm1 %.3f mS, go1 %.4f mS, gm2 %.3f mS, go2 %.4f mS, follower gain %.3f, rs %.1f ohm" \
+        [expr {[dict get $devices gm1] * 1e3}] [expr {[dict get $devices go1] * 1e3}] \
+        [expr {[dict get $devices gm2] * 1e3}] [expr {[dict get $devices go2] * 1e3}] \
+        [dict get $devices af] [dict get $devices rs]]
+    puts [format "%7s %8s %8s %8s %7s %7s %7s %7s %7s" \
+        R2/R1 R1/ohm R2/ohm Rf/ohm G_pred G_sim error% BW/GHz GDV/ps]
     set flattest {}
+    set errors {}
     catch {set flattest [flattest $sets]}
     foreach entry $sets {
         if {[dict exists $entry skip]} continue
-        set simulated {- - -}
+        set simulated {- - - -}
         if {[dict exists $entry gdv]} {
             set bandwidth >100
             if {[dict get $entry bandwidth] ne ""} {
                 set bandwidth [format %.2f [expr {[dict get $entry bandwidth] / 1e9}]]
             }
-            set simulated [list [format %.3f [dict get $entry gain]] $bandwidth \
+            set error [prediction_error $entry]
+            lappend errors $error
+            set simulated [list [format %.3f [dict get $entry gain]] [format %+.1f $error] $bandwidth \
                 [format %.2f [expr {[dict get $entry gdv] * 1e12}]]]
         }
-        puts [format "%7.2f %8.1f %8.1f %8.1f %7.3f %7s %7s %7s%s" \
+        puts [format "%7.2f %8.1f %8.1f %8.1f %7.3f %7s %7s %7s %7s%s" \
             [dict get $entry ratio] [dict get $entry r1] [dict get $entry r2] \
             [dict get $entry rf] [dict get $entry predicted] {*}$simulated \
             [expr {$entry eq $flattest ? "  flattest" : ""}]]
+    }
+    if {[llength $errors] > 0} {
+        set worst [lindex [lsort -real -decreasing [lmap error $errors {expr {abs($error)}}]] 0]
+        puts [format "prediction against simulation: worst %.1f%% over %d sets" $worst [llength $errors]]
     }
     foreach entry $sets {
         if {[dict exists $entry skip]} {
@@ -449,18 +589,23 @@ proc stage::table {options sets} {
     return $flattest
 }
 
+# signed, in percent of the simulated gain
+proc stage::prediction_error {entry} {
+    expr {100.0 * ([dict get $entry predicted] - [dict get $entry gain]) / [dict get $entry gain]}
+}
+
 proc stage::reproduce {options entry} {
     set text [dict get $options text]
     set given [dict get $options given]
     set words [list tclsh tools/stage.tcl]
-    foreach name {gain swing i0 gm band} {
+    foreach name {gain swing i0 band} {
         lappend words --$name [dict get $text $name]
     }
     if {[dict exists $given drop]} {
         lappend words --drop [dict get $given drop]
     }
     lappend words --ratios [dict get $entry ratio]
-    foreach name {vdd cm load ibias corner cell bias work} {
+    foreach name {devices vdd cm load ibias corner cell bias work} {
         if {[dict exists $given $name]} {
             lappend words --$name [dict get $given $name]
         }
@@ -472,11 +617,18 @@ proc stage::main {arguments} {
     variable root
     if {[catch {options $arguments} options]} {
         puts stderr "stage: $options"
-        puts stderr "usage: tclsh tools/stage.tcl --gain G --swing V ?--i0 A? ?--gm S? ?--ratios \"R2/R1 ...\"? ?--band Hz? ?--drop V? ?--simulate no?"
+        puts stderr "usage: tclsh tools/stage.tcl --gain G --swing V ?--i0 A? ?--devices \"gm1 S gm2 S go1 S go2 S af V/V rs ohm\"? ?--ratios \"R2/R1 ...\"? ?--band Hz? ?--drop V? ?--simulate no?"
         return 1
     }
+    if {[dict get $options devices] eq ""} {
+        if {[catch {operating_point $options} devices]} {
+            puts stderr "stage: $devices"
+            return 1
+        }
+        dict set options devices $devices
+    }
     set sets [solve [dict get $options gain] [dict get $options swing] \
-        [dict get $options i0] [dict get $options gm] [dict get $options ratios] \
+        [dict get $options i0] [dict get $options devices] [dict get $options ratios] \
         [dict get $options drop]]
     set physical [lmap entry $sets {
         if {[dict exists $entry skip]} continue

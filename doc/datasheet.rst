@@ -1,0 +1,426 @@
+raklim datasheet
+================
+
+raklim is a self-trimming CMOS limiting amplifier for the SKY130 process, the
+receive front end of a 2 Gb/s chip-to-chip lane. The inputs are terminated on
+die by 50 ohm to vtt. Three Cherry-Hooper stages with source-follower feedback,
+each followed by a level-shifting follower, amplify the data, and a CML driver
+delivers them into 100 fF. The three stages and their followers form la_core,
+which is drawn in Magic. The path has no offset-cancellation loop, so its group
+delay is flat down to DC.
+
+The input offset is trimmed once at power-up. A 6-bit PMOS current-steering DAC
+on the stage-1 drains is set by a successive-approximation search in
+SystemVerilog (``rtl/raklim_cal.sv``), which reads a StrongARM comparator behind
+an RC low-pass on the output. During the search the inputs are shorted by a
+native nfet, and after it the code is held.
+
+Block diagram
+-------------
+
+::
+
+           vtt
+            |    rx_term: 50 ohm a side, short              la_core (drawn)
+   inp/inn -+--> ch_stage -> ls_follower -> ch_stage -> ls_follower -> ch_stage -> ls_follower
+            ^      ^ xn, xp                                                             |
+            |      |                                                                    v
+          short  trim_dac <-- vbp                             outp/outn (100 fF) <-- cml_driver
+            |      ^                                                                    |
+            |      | code5..code0                                                       v
+            +-- raklim_cal --- cmp_clk ---> strongarm <-- rc_lpf <-------------- ls_follower
+                   ^                           |
+                   +----------- dec -----------+
+
+   ibias --> la_bias --> vbn (every tail and sink)
+   itrim --> la_bias --> vbp (trim_dac)
+
+raklim_cal is outside the raklim subcircuit. It drives code5 to code0, cmp_clk
+and short, and reads dec. The sense path has its own ls_follower, so the
+low-pass capacitors stay off the signal path. trim_dac outp is wired to
+stage-1 xn, so raising the code raises v(outp) - v(outn).
+
+Pins
+----
+
+The pins are those of the raklim subcircuit in ``spice/raklim.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Type
+     - Range
+     - Function
+   * - vdd
+     - input
+     - supply
+     - 1.71 to 1.89 V
+     - supply of every block
+   * - vss
+     - input
+     - supply
+     - 0 V
+     - ground
+   * - vtt
+     - input
+     - supply
+     - 0.95 to 1.05 V
+     - termination supply, 50 ohm to each input
+   * - inp, inn
+     - input
+     - analog
+     - common mode at vtt
+     - differential data input, 10 mVppd in the testbenches
+   * - outp, outn
+     - output
+     - analog
+     - 130 ohm loads to vdd
+     - CML data output, 100 fF across outp and outn in the testbenches
+   * - ibias
+     - input
+     - current input
+     - nfet diode to vss
+     - bias of every tail and sink, 100 uA at 27 C into the pin
+   * - itrim
+     - input
+     - current input
+     - pfet diode to vdd
+     - reference of the trim DAC, 35 uA at 27 C drawn out of the pin
+   * - code5 to code0
+     - input
+     - digital
+     - 0 to vdd
+     - trim code, code5 the most significant bit
+   * - cmp_clk
+     - input
+     - digital
+     - 0 to vdd
+     - comparator clock, evaluates while high
+   * - short
+     - input
+     - digital
+     - 0 to vdd
+     - closes the short across inp and inn while high
+   * - dec
+     - output
+     - digital
+     - 0 to vdd
+     - comparator decision
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -20 to 105 C
+   * - Termination supply vtt
+     - 1.0 V at tt, 0.95 V at ss_cold and fs_cold, 1.05 V at ss_hot and ff_cold
+   * - ibias
+     - 100 uA at 27 C, PTAT: 50 mV at 27 C, proportional to absolute
+       temperature, over a res_high_po resistor
+   * - itrim
+     - 35 uA at 27 C: 0.245 V at 27 C, a quarter of it PTAT, over a
+       res_high_po resistor
+   * - Load
+     - 100 fF between outp and outn
+   * - Input data
+     - PRBS7 of 10 mVppd at the pins, 2 Gb/s (2.5 Gb/s for the stretch row)
+
+Both bias currents come from ``tb/bias.inc``. They rise with vdd and are valid
+once vdd reaches 1.71 V. Because both are voltages over res_high_po, gm R of the
+stages holds over temperature and the resistor corners, and the trim step
+follows gm1 of the moderately inverted stage-1 pair.
+
+The figures are judged at five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+     - vtt
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - 1.0 V
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -20 C
+     - high
+     - 0.95 V
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 105 C
+     - high
+     - 1.05 V
+   * - ff_cold
+     - ff
+     - 1.89 V
+     - -20 C
+     - low
+     - 1.05 V
+   * - fs_cold
+     - fs
+     - 1.71 V
+     - -20 C
+     - low
+     - 0.95 V
+
+Calibration
+-----------
+
+raklim_cal holds the code at 32 while rst_n is low. After reset it closes the
+short and sets each bit from code5 down: six clocks to settle, one clock of
+cmp_clk, one clock to read dec, and the trial bit is cleared when dec is 1.
+The short opens after the last bit, and done rises about 52 clocks after the
+reset is released. The code is then held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Logic clock
+     - 100 MHz
+   * - Reset
+     - rst_n low for at least 200 ns after ibias and itrim are valid
+   * - Far end during the search
+     - idle at up to +-2 mV at the open pins; the whole-circuit testbench
+       (``tb/cal.sp``) holds it at +2 mV, the trim-only testbench
+       (``tb/trim.sp``) at -2 mV
+   * - Code during reset
+     - 32
+
+The closed short takes the far end's idle level below 0.2 mV. The trim-only
+testbench releases reset exactly 200 ns after the bias currents are valid, and
+the whole-circuit testbench releases it at 300 ns, about 280 ns after they are
+valid.
+
+Results
+-------
+
+Every figure below is from the last sign-off run
+(``signoff run signoff/raklim.toml``), and the core's own gain row from that of
+``signoff/la_core.toml``. The Source column names what was simulated. In an
+extracted core, la_core is its Magic extraction with the fingers merged back
+into the schematic's devices, and every other block is its schematic. The core
+alone (extracted) keeps Magic's netlist finger by finger. Schematic rows use the
+schematics only: the comparator testbench holds no la_core, and the stab
+testbench opens the follower loops in loop-break copies of the schematics.
+Model rows compare the real-number model with the extracted core. signoff
+labels every row as measured on the schematic, whatever was simulated, and that
+label is not used here.
+
+A mismatch row gives its worst sample and the number of samples (the range of
+the samples for a row without a limit), and a sigma row gives the sigma and its
+sample count. A row judged at fewer corners shows a dash at the others.
+Stretch rows are reported and gate nothing, and open rows are listed in
+``signoff/pending`` with their reasons.
+
+.. include:: datasheet/rows.rst
+
+Model parameters
+----------------
+
+The parameters of the real-number model of raklim are extracted at each corner
+by the model testbench from the circuit with the extracted core. The table
+lists them in the testbench's own names and units, with frequencies in GHz. The
+``model_bw`` row above holds the model's bandwidth error against the
+transistors.
+
+.. include:: datasheet/model.rst
+
+Mismatch
+--------
+
+The offsets before and after the power-up trim come from the whole-circuit
+testbench over the mismatch samples of the sign-off run, with the far end at
++2 mV during the search. The residual is the magnitude of the offset after the
+trim and must stay under 1 mV.
+
+.. include:: datasheet/offsets.rst
+
+.. image:: datasheet/offsets.png
+   :alt: untrimmed and residual offset of each mismatch sample, with the 1 mV limit
+
+``make offset-sweep`` runs the untrimmed offset over 50 samples at tt outside
+CI. Its last run, on 2026-12-22, gave a sigma of 3.26 mV, and the trim range
+from code 32 to the nearer end covers every sample.
+
+Crossings
+---------
+
+``make crossings`` runs the ac, stab, dac, eye, cal (no mismatch) and short
+testbenches at the crossings of the operating ranges in ``tb/crossings.toml``,
+outside CI. The table is from its run of 2026-12-22, with la_core simulated
+from Magic's extraction finger by finger and the other cells as schematics.
+vtt is 0.95 V at the slow cold crossing and 1.05 V at the others. Figures in
+bold miss their row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain dB
+     - BW GHz
+     - GDV ps
+     - Tail margin mV
+     - Step mV
+     - Range mV
+     - Swing mVppd
+     - Eye %
+     - Bit errors
+     - Residual mV
+     - Short ohm
+   * - ss, 1.71 V, -20 C, low R
+     - 31.5
+     - 1.93
+     - 6.1
+     - 64.7
+     - 0.562
+     - 16.51
+     - 318
+     - 98.2
+     - 0
+     - 0.26
+     - 2.98
+   * - ss, 1.71 V, 105 C, low R
+     - 37.0
+     - 1.97
+     - 7.8
+     - **23.8**
+     - 0.553
+     - 16.63
+     - 618
+     - 99.6
+     - 0
+     - 0.27
+     - 5.03
+   * - fs, 1.71 V, 105 C, low R
+     - 36.8
+     - 1.93
+     - 7.4
+     - **27.0**
+     - 0.556
+     - 16.86
+     - 616
+     - 97.2
+     - 0
+     - 0.28
+     - 4.95
+   * - ff, 1.89 V, -20 C, high R
+     - 38.5
+     - 1.74
+     - 8.0
+     - 352
+     - 0.481
+     - **14.70**
+     - 629
+     - 99.6
+     - 0
+     - 0.26
+     - 2.32
+   * - ff, 1.89 V, 105 C, high R
+     - 44.6
+     - 1.66
+     - 4.3
+     - 341
+     - 0.467
+     - **14.39**
+     - 1158
+     - 99.7
+     - 0
+     - 0.25
+     - 3.70
+   * - ff, 1.71 V, 105 C, high R
+     - 42.5
+     - 1.65
+     - 9.8
+     - 228
+     - 0.486
+     - **14.89**
+     - 1015
+     - 99.6
+     - 0
+     - 0.26
+     - 4.07
+   * - sf, 1.71 V, 105 C
+     - 40.6
+     - 1.92
+     - 7.8
+     - 199
+     - 0.505
+     - 15.31
+     - 890
+     - 98.1
+     - 0
+     - 0.26
+     - 4.15
+   * - tt, 1.89 V, 105 C
+     - 42.3
+     - 1.88
+     - 5.8
+     - 252
+     - 0.502
+     - 15.44
+     - 1014
+     - 98.4
+     - 0
+     - 0.27
+     - 4.06
+
+Every locked row holds at every crossing, and the phase margin is 180 degrees
+(loop gain under 0 dB) at each. The tail margin with a slow nfet and low
+resistors hot and the trim range at ff with high resistors miss rows of the
+design's own, and both are listed in ``signoff/pending``.
+
+Plots
+-----
+
+The gain and group delay are those of the ac testbench, from the input pins
+to outp and outn, at the five corners.
+
+.. image:: datasheet/gain.png
+   :alt: differential gain against frequency at the five corners
+
+.. image:: datasheet/group_delay.png
+   :alt: group delay against frequency from 1 MHz to 10 GHz at the five corners
+
+The eye is that of the eye testbench at 2 Gb/s, at the corner with the
+smallest vertical eye, folded over two unit intervals of one PRBS7 period.
+
+.. image:: datasheet/eye.png
+   :alt: 2 Gb/s eye at the corner with the smallest vertical eye
+
+The layout of la_core is 57.2 um by 664.3 um.
+
+.. image:: la_core_layout.png
+   :alt: la_core layout
+   :height: 600px
+
+Generating the tables and plots
+-------------------------------
+
+The files under ``doc/datasheet/`` are written by ``tools/datasheet.tcl``
+(``make datasheet``) from the last sign-off runs in ``build/signoff``. It reads
+the rows and limits from ``signoff/raklim.toml``, ``signoff/raklim.limits.toml``
+and ``signoff/la_core.toml``, and from each run ``spec/values.csv`` and
+``spec/table.md``, the ac curves (``spec/ac/CORNER/ac.txt``), the eye
+(``spec/eye/CORNER/eye.txt``) and the model parameters
+(``spec/model/CORNER/model.par``). A missing or unreadable input stops it with
+an error, and gnuplot draws the plots.
