@@ -187,8 +187,14 @@ Calibration
 raklim_cal holds the code at 32 while rst_n is low. After reset it closes the
 short and sets each bit from code5 down: six clocks to settle, one clock of
 cmp_clk, one clock to read dec, and the trial bit is cleared when dec is 1.
-The short opens after the last bit, and done rises about 52 clocks after the
-reset is released. The code is then held.
+The short opens after the last bit, and done rises 52 clocks after the reset
+is released. The code is then held.
+
+While the short is closed, trim_dac steers one more unit to stage-1 xp, which
+moves the output half a step down. The search therefore ends on the code
+nearest to zero offset rather than the one below it, and the unit is dumped to
+vss once the short opens, so the held code leaves at most half a step plus the
+comparator's offset referred to the pins.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +243,42 @@ Stretch rows are reported and gate nothing, and open rows are listed in
 Model parameters
 ----------------
 
-The parameters of the real-number model of raklim are extracted at each corner
-by the model testbench from the circuit with the extracted core. The table
-lists them in the testbench's own names and units, with frequencies in GHz. The
-``model_bw`` row above holds the model's bandwidth error against the
-transistors.
+The real-number model (``model/raklim.sv``) chains one second-order section
+and a tanh limit for each stage with its level shifter, and one for the
+driver, whose limit is half the driver's swing. Each section solves
+x'' = w0^2 (G u - x) - (w0/q) x' with a Heun step of 0.5 ps, and its output is
+L tanh(x/L). The offset at the pins is the untrimmed offset plus one trim step
+for each code away from 32, half a step lower while the short is closed. A
+single-pole low-pass and a latch on the rising edge of cmp_clk stand for the
+sense path and the comparator.
+
+The model testbench (``tools/model.tcl``) takes the parameters at each corner
+from the circuit with the extracted core in one ac run and one dc run: the gain
+of each block in place (from the pins to f1, f1 to f2, f2 to the core output
+and the core output to outp/outn), a second-order fit of each block's magnitude
+up to 1.5 times the chain's bandwidth, the limits from a dc overdrive, and the
+offset and step from the output's zero crossing at codes 0, 32 and 63. It then
+runs the model in Icarus and compares its -3 dB bandwidth with that of the
+same ac run. The table lists the parameters in the testbench's own names, with
+frequencies in GHz, and the ``model_bw`` row above holds the bandwidth error.
+The model's group delay is not fitted and does not follow the transistors.
 
 .. include:: datasheet/model.rst
+
+Search logic
+------------
+
+raklim_cal is checked in Icarus by a self-checking testbench
+(``tb/raklim_cal_tb.sv``) of 50 copies of the model and the logic, with
+offsets swept over the trim range and past both ends at steps of 0.5 and
+0.57 mV, offsets on a code boundary with comparator offsets of up to 0.4 of a
+step, and resets in mid-search. A reset test (``tb/raklim_cal_reset_tb.sv``)
+looks for unknown outputs during and after reset. The block goes through the
+stock OpenROAD flow on sky130_fd_sc_hd at 100 MHz (``flow/flow.tcl``), and its
+slack is taken at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+library corners with a 5% derate on cell and net delays. The logic_bench,
+logic_reset, flow_setup, flow_hold, flow_violations and logic_area rows above
+hold the results.
 
 Mismatch
 --------
@@ -269,6 +304,8 @@ Crossings
 testbenches at the crossings of the operating ranges in ``tb/crossings.toml``,
 outside CI. The table is from its run of 2026-12-22, with la_core simulated
 from Magic's extraction finger by finger and the other cells as schematics.
+That run predates the half-step unit of trim_dac, so its residuals are those
+of a search that truncates.
 vtt is 0.95 V at the slow cold crossing and 1.05 V at the others. Figures in
 bold miss their row.
 

@@ -185,23 +185,25 @@ proc model::deck_head {title} {
         "cload outp outn 100f" \
         "vclk cmp_clk 0 0" \
         "vshort short 0 0" \
+        "" \
+        "* code 32" \
+        "vc5 code5 0 {vdd}" \
+        "vc4 code4 0 0" \
+        "vc3 code3 0 0" \
+        "vc2 code2 0 0" \
+        "vc1 code1 0 0" \
+        "vc0 code0 0 0" \
         ""] \n]
 }
 
 # each stage with its follower, the driver and the whole chain, in place
 proc model::ac_deck {} {
     return "[deck_head {raklim model blocks, small signal}]
-* 50 ohm sources at the termination level, code 32
+* 50 ohm sources at the termination level
 vsp srcp 0 {vtt} ac 1
 vsn srcn 0 {vtt} ac -1
 rsp srcp inp 50
 rsn srcn inn 50
-vc5 code5 0 {vdd}
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
 
 .control
 set num_threads=1
@@ -239,12 +241,6 @@ bsp srcp 0 v = v(vtt) + 0.5 * v(dm)
 bsn srcn 0 v = v(vtt) - 0.5 * v(dm)
 rsp srcp inp 50
 rsn srcn inn 50
-vc5 code5 0 {vdd}
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
 
 .control
 set num_threads=1

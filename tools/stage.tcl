@@ -19,12 +19,13 @@ namespace eval stage {
 # takes the tap at R1/(R1 + R2) with gain af and output resistance rs. After
 # 'Design of a 0.13 um SiGe Limiting Amplifier with 14.6 THz
 # Gain-Bandwidth-Product', section 3, equations 4 and 7 to 9, with MOS
-# figures in place of the bipolar ones and the follower's gain and the pairs'
-# output conductance kept, as they cost a quarter of the gain here:
+# figures in place of the bipolar ones, and with the follower's gain and
+# output resistance and the pairs' output conductance kept:
 #   Z  = (R1 + R2) || 1/go2,  k = R1 / (R1 + R2),  Rt = Rf + rs
 #   G  = gm1 gm2 Z Rt / (1 + go1 Rt + af k gm2 Z)
 #   Rf = G (1 + af k gm2 Z) / (gm1 gm2 Z - G go1) - rs
-# with R1 and R2 set by the swing, Vsw = 2 (R1 + R2) I0.
+# with R1 and R2 set by the swing, Vsw = 2 (R1 + R2) I0. The paper's factor
+# 1 + gm Rf comes out as gm1 Rt in this half circuit.
 proc stage::output_load {ratio r1 devices} {
     expr {1.0 / (1.0 / ((1.0 + $ratio) * $r1) + [dict get $devices go2])}
 }

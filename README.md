@@ -27,18 +27,22 @@ no offset-cancellation loop, so its group delay is flat down to DC.
 
 The figures below are those of `signoff run signoff/raklim.toml` as `make test`
 ran it from `.ci/run` on a fresh clone on 2026-12-22, in
-`build/signoff/raklim/spec/table.md`. la_core (the three stages and their
-followers) is simulated from its drawn layout, extracted by Magic with
-capacitance only and its fingers merged back into the schematic's devices
-(`tools/merge_fingers.tcl`). Every other cell is its schematic, so signoff
-prints these figures as "on the schematic". The phase margin is the one
-exception: the stab testbench opens the follower loops in copies of the
-schematics of ch_stage, la_core and raklim, so its figures come from the
-schematic of la_core. No figure comes from the
-real-number model, which is not built yet. The corners are those of the locked
-limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, resistors and capacitors
-high), ss_hot (1.71 V, 105 C, high), ff_cold (1.89 V, -20 C, low) and fs_cold
-(1.71 V, -20 C, low).
+`build/signoff/raklim/spec/table.md`. The datasheet, `doc/datasheet.rst`,
+holds every row at every corner with its source, the model's parameters, the
+offsets of each sample and the plots, rebuilt from that run by
+`make datasheet`. la_core (the three stages and their followers) is simulated
+from its drawn layout, extracted by Magic with capacitance only and its fingers
+merged back into the schematic's devices (`tools/merge_fingers.tcl`). Every
+other cell is its schematic, so signoff prints these figures as "on the
+schematic". The phase margin is the one transistor exception: the stab
+testbench opens the follower loops in copies of the schematics of ch_stage,
+la_core and raklim, so its figures come from the schematic of la_core. The
+model's bandwidth error compares the real-number model, with parameters taken
+from the circuit with the extracted core, against that circuit. The logic rows
+come from Icarus and the flow rows from the routed block. The corners are
+those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C,
+resistors and capacitors high), ss_hot (1.71 V, 105 C, high), ff_cold (1.89 V,
+-20 C, low) and fs_cold (1.71 V, -20 C, low).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,29 +57,37 @@ high), ss_hot (1.71 V, 105 C, high), ff_cold (1.89 V, -20 C, low) and fs_cold
 | Largest trim step at the pins | at most 0.6 mV | 0.51 | 0.53 | 0.51 | 0.52 | 0.57 | met |
 | Bit errors after the power-up trim, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Supply current, vdd and vtt | at most 24 mA | 15.4 | | | | | met |
+| Model bandwidth against the chain's | at most 10 % | 0.12 | 0.53 | 0.41 | 2.90 | 1.36 | met |
 | Smallest tail margin (own row) | at least 50 mV | 221 | 90 | 51.7 | 333 | 61 | met |
 | Trim range from code 32 (own row) | at least 15.2 mV | 15.66 | 16.01 | 15.67 | 15.95 | 17.01 | met |
 | Closed input short (own row) | at most 8 ohm | 3.2 | 3.0 | 5.0 | 2.3 | 2.9 | met |
-| Residual after a trim with the far end at -2 mV (own row) | at most 1 mV | 0.27 | 0.27 | 0.27 | 0.27 | 0.27 | met |
+| Residual after a trim with the far end at -2 mV (own row) | at most 1 mV | 0.23 | 0.22 | 0.22 | 0.24 | 0.23 | met |
 
-| Row over mismatch | Limit | Figure | Status |
+| Row over mismatch or of the logic | Limit | Figure | Status |
 |---|---|---|---|
 | Comparator offset, sigma of 20 samples at tt | at most 3 mV | 1.93 mV | met |
-| Residual offset after the trim, 8 samples at tt, far end at +2 mV | at most 1 mV | 0.16 to 0.62 mV | met |
+| Residual offset after the trim, 8 samples at tt, far end at +2 mV | at most 1 mV | 0.006 to 0.32 mV | met |
 | Offset before the trim, 8 samples at tt (reported) | none | -2.2 to +2.7 mV | reported |
-| Trim held from -20 C to 105 C and back, 8 samples at ss_cold (own row) | at most 1 mV | 0.24 to 1.56 mV, 2 samples over | open, in `signoff/pending` |
+| Trim held from -20 C to 105 C and back, 8 samples at ss_cold (own row) | at most 1 mV | 0.30 to 1.07 mV, 2 samples over | open, in `signoff/pending` |
 | Trim step at 105 C over -20 C, 8 samples at ss_cold (own row) | 0.98 to 1.02 | 0.988 to 1.009 | met |
+| Failed checks of the logic testbench | 0 | 0 | met |
+| Unknown outputs of raklim_cal after reset | 0 | 0 | met |
+| Setup slack, routed, slow and fast corners with a 5% derate | at least 0 ns | 6.10 ns | met |
+| Hold slack, routed, slow and fast corners with a 5% derate | at least 0 ns | 0.10 ns | met |
+| Routing DRC and antenna violations | 0 | 0 | met |
+| Core area of the routed search logic (stretch) | none | 1783 um2, 71 cells | reported |
 
 The gain, bandwidth, group delay and tail margin at fs_cold and ss_hot are
 where the design is tightest. `make offset-sweep` gave a sigma of 3.26 mV over
 50 samples at tt (see `doc/design_review.rst`). The crossings outside CI are
 in the table below.
 
-`.ci/run` on a fresh clone took 7 minutes 53 seconds of wall time and 42 CPU
-minutes on 8 cores, of which the spec check of raklim took about 5 minutes and
-its planted fault 2 minutes. The longest testbench is cal, the whole circuit,
-at about 1.7 minutes a run (1.1 us of simulated time), and the trim-only run
-takes under half a minute.
+`.ci/run` on a fresh clone took 9 minutes 1 second of wall time and 49 CPU
+minutes on 8 cores, of which the spec check of raklim took about 6 minutes and
+its three planted faults 2 minutes. The longest testbench is cal, the whole
+circuit, at about 1.7 minutes a run (1.1 us of simulated time); the model
+testbench takes about 40 s a corner, the logic testbench 20 s, and the flow
+about 70 s on two threads.
 
 ## Cells
 
@@ -90,7 +102,7 @@ testbench of `signoff/raklim.toml` simulates its extracted netlist.
 | ch_stage | vdd vss inp inn outp outn xp xn vbn | Cherry-Hooper stage with follower feedback |
 | ls_follower | vdd vss inp inn outp outn vbn | level-shifting source followers |
 | cml_driver | vdd vss inp inn outp outn vbn | differential pair with poly loads |
-| trim_dac | vdd vss vbp code5 .. code0 outp outn | 6-bit binary PMOS current-steering DAC |
+| trim_dac | vdd vss vbp code5 .. code0 search outp outn | 6-bit binary PMOS current-steering DAC, and one unit that moves it half a step down while search is high |
 | rc_lpf | vss inp inn outp outn | series res_high_po and MIM capacitor a side |
 | strongarm | vdd vss inp inn clk dec | StrongARM latch with a NAND set-reset latch |
 | la_bias | vdd vss ibias itrim vbn vbp | ibias mirrored up four times into the main NMOS diode, PMOS diode for itrim |
@@ -110,7 +122,9 @@ because gm1 of the moderately inverted input pair falls more slowly than 1/T.
 The search logic `rtl/raklim_cal.sv` holds the code at 32 in reset, then sets
 each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
 to read dec, and the trial bit is cleared when dec is 1. The inputs are shorted
-from reset release until done rises, about 52 clocks later.
+from reset release until done rises, 52 clocks later. The short also drives
+trim_dac's search input, so the search runs half a step below the held code
+and ends on the nearest code, not the one below it.
 
 ## Calibration conditions
 
@@ -139,9 +153,11 @@ sides), which LVS catches. The core is 57.2 um by 664.3 um (38,000 um2).
 
 `make crossings` runs ac, stab, dac, eye, cal (no mismatch) and short at the
 crossings of the operating ranges in `tb/crossings.toml`, which CI does not
-run. The table is from its run of 2026-12-22 on this circuit, with la_core
-simulated from Magic's extraction finger by finger and the other cells as
-schematics (46 minutes of wall time, 323 CPU minutes on 8 cores). vtt is
+run. The table is from its run of 2026-12-22, with la_core simulated from Magic's
+extraction finger by finger and the other cells as schematics (46 minutes of
+wall time, 323 CPU minutes on 8 cores). That run predates the half-step unit
+of trim_dac, so its residuals are those of a search that truncates; it has not
+been run again since. vtt is
 0.95 V at the slow cold crossing and 1.05 V at the others.
 
 | Crossing | Gain dB | BW GHz | GDV ps | Tail margin mV | Step mV | Range mV | Swing mVppd | Eye % | Bit errors | Residual mV | Short ohm |
@@ -179,13 +195,41 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make stage GAIN=3.2 SWING=0.4` | candidate (Rf, R2/R1) sets of ch_stage with their predicted and simulated gain, bandwidth and group delay variation; marks the flattest (optional `DROP=0.17`, `RATIOS="0.5 1 2"`) |
+| `make stage GAIN=3.2 SWING=0.4` | the device figures of ch_stage at I0/2 from one operating point, then the candidate (Rf, R2/R1) sets with their predicted and simulated gain, the prediction's error, bandwidth and group delay variation, the worst error over the grid, and the flattest set (optional `DROP=0.17`, `RATIOS="0.5 1 2"`) |
 | `make sim CORNER=ss TEMP=105` | ac and eye testbenches at the configured corner of that process nearest TEMP, run at TEMP |
 | `make layout` | draws la_core and signs it off as above |
 | `make cal SEED=3` | whole circuit at tt on the schematic with one mismatch draw of ngspice's own seed: untrimmed offset, final code, residual offset, bit errors |
+| `make model CORNER=tt TEMP=27` | the model testbench at the configured corner nearest the process and TEMP: prints each block's gain, f0, q and limit, the driver's swing, the offset and trim step, the model's and the chain's gain and bandwidth, and bw_error_pct, then the parameter file |
+| `make datasheet` | rewrites the tables and plots under `doc/datasheet/` from the last sign-off runs in `build/signoff` (`tools/datasheet.tcl`, with gnuplot) |
 | `make offset-sweep` | untrimmed offset over 50 mismatch samples at tt, into `build/offset-sweep` |
 | `make crossings` | ac, stab, dac, eye, cal and short at the crossings of `tb/crossings.toml`, outside CI, into `build/crossings` |
 | `make test` | builds the logic, the loop-break copies and the layout, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` |
+
+`make stage GAIN=3.2 SWING=0.4` printed this on 2026-12-22 (schematic of
+ch_stage at tt, its tail from la_bias). The device figures come from one
+operating point of the cell's own devices at I0/2 through the kit's models,
+and the prediction lies within 3.6% of the simulated gain over the grid:
+
+    ch_stage sets for gain 3.2 and swing 0.4 Vppd, I0 0.94 mA
+    devices at I0/2: gm1 9.000 mS, go1 0.6330 mS, gm2 8.154 mS, go2 0.5532 mS, follower gain 0.890, rs 84.2 ohm
+      R2/R1   R1/ohm   R2/ohm   Rf/ohm  G_pred   G_sim  error%  BW/GHz  GDV/ps
+       0.50    141.8     70.9    430.3   3.200   3.088    +3.6    5.55    3.28
+       0.75    121.6     91.2    395.1   3.200   3.098    +3.3    5.76    2.27
+       1.00    106.4    106.4    368.7   3.200   3.104    +3.1    5.90    1.49
+       1.50     85.1    127.7    331.7   3.200   3.112    +2.8    6.03    0.37  flattest
+       2.00     70.9    141.8    307.0   3.200   3.116    +2.7    6.05    0.42
+       3.00     53.2    159.6    276.2   3.200   3.120    +2.6    5.95    1.46
+       4.00     42.6    170.2    257.7   3.200   3.123    +2.5    5.82    2.12
+       5.00     35.5    177.3    245.4   3.200   3.124    +2.4    5.70    2.58
+       6.00     30.4    182.4    236.6   3.200   3.125    +2.4    5.60    2.91
+       8.00     23.6    189.1    224.8   3.200   3.128    +2.3    5.45    3.37
+    prediction against simulation: worst 3.6% over 10 sets
+    flattest set R2/R1 1.50: l 3.435, 5.150 and 13.380 um for r1, r2 and rf
+    reproduce with: tclsh tools/stage.tcl --gain 3.2 --swing 0.4 --i0 0.94m --band 2g --ratios 1.5
+
+`.ci/run` installs the Debian packages it needs (gnuplot-nox among them),
+checks for the tools of the machine image, runs `make test` and then
+`make datasheet`, and says whether `doc/datasheet/` matches that run.
 
 ## Testbenches
 
@@ -207,29 +251,39 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 | short | short_ohm, the closed short between the pins, and cpin_ff |
 | offset | offset_mv at code 32, for the 50-sample sweep |
 | core | gain_db and bw_ghz of la_core alone (`signoff/la_core.toml`) |
+| model | `tools/model.tcl`: the model's parameters from an ac and a dc run of the circuit, then bw_error_pct, the model's bandwidth against the chain's in the same ac run |
+| logic | `tools/logic.tcl`: failures of `tb/raklim_cal_tb.sv` (model and search logic in Icarus) and reset_unknowns of `tb/raklim_cal_reset_tb.sv` |
+| flow | `flow/flow.tcl`: raklim_cal through the stock OpenROAD flow on sky130hd at 100 MHz, setup_slack_ns and hold_slack_ns (worst of the slow and fast library corners with a 5% derate), violations (routing DRC and antennas) and core_area_um2 |
 
 `tools/eye_measure.tcl` measures the eye and the bit errors from the waveform
 that the eye and cal testbenches write. `tools/stage.tcl` is the stage solver.
+`model/raklim.sv` is the real-number model and `model/bandwidth_tb.sv` measures
+its -3 dB bandwidth.
 `tools/loop_break.tcl` writes loop-break copies of ch_stage, la_core and raklim
 into `build/stab/` for the stab testbench.
 
 ## Status
 
-The run of `signoff/raklim.toml` ends in `SIGNOFF OPEN`: every locked
-transistor row is met at the five corners with la_core extracted, and what is
-not met or not built is listed in `signoff/pending` with its reason. That list
-holds the held trim (the offset of some samples drifts by up to 1.5 mV over
-temperature), the real-number model and its bandwidth row, the logic testbench
-and reset test, the OpenROAD flow of the search logic, the datasheet, and the
-planted faults that come with those parts. `signoff/la_core.toml` ends in
-`SIGNOFF OPEN` too: DRC is clean, LVS matches and the planted layout fault is
-caught, but the core alone gives 22.5 dB at fs_cold against its own 25 dB row,
-because gain moved from the core to the driver when the chain was traded for
-extracted bandwidth. The two crossing misses are listed there as well.
+The run of `signoff/raklim.toml` ends in `SIGNOFF OPEN`: every locked row is
+met at the five corners with la_core extracted, the model's bandwidth agrees
+with the chain's at every corner, the search logic passes its testbench and
+reset test, and its routed block has positive slack and no violation. What is
+not met is listed in `signoff/pending` with its reason: the held trim over
+temperature (1.07 mV at worst, 2 of 8 samples over 1 mV, after four recorded
+attempts). `signoff/la_core.toml` ends in `SIGNOFF OPEN` too: DRC is clean,
+LVS matches and the planted layout fault is caught, but the core alone gives
+22.5 dB at fs_cold against its own 25 dB row, because gain moved from the core
+to the driver when the chain was traded for extracted bandwidth. The two
+crossing misses are listed there as well.
 
-Two planted faults are in place: `tests/faults/reversed_trim.patch` wires the
-trim DAC to stage 1 the wrong way round and fails function_tt, and
-`tests/faults/crossed_second_pair.patch` crosses the second pair's gates in the
-layout script and fails LVS. Design failures met so far are in
-`doc/design_notes.rst`, and the review table of the plan, the first cut and
-this circuit is in `doc/design_review.rst`.
+Four planted faults are in place, each a patch that signoff applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/reversed_trim.patch` | trim DAC wired to stage 1 the wrong way round | function_tt |
+| `tests/faults/short_driver_loads.patch` | driver loads drawn at half length, 65 ohm; moves the model's driver gain and swing | gain |
+| `tests/faults/inverted_decision.patch` | search clears the trial bit when the output was low | logic_bench |
+| `tests/faults/crossed_second_pair.patch` | second-pair gates crossed in the layout script | LVS of la_core |
+
+Design failures met so far are in `doc/design_notes.rst`, and the review table
+of the plan, the first cut and this circuit is in `doc/design_review.rst`.
