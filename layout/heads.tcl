@@ -1,0 +1,35 @@
+# Ohms of one end of a res_generic_po drawn by the kit's generator (guard 0),
+# poly head and contacts from the body to the metal1 of the contact row, as
+# Magic's resistive extraction gives them (extresist at tolerance 1e-6), for a
+# few widths in um. The kit's model of res_generic_po is rsh l / w, the body
+# alone, so the layout draws each body shorter by its heads and the merged
+# netlist carries them back.
+namespace eval heads {
+    variable sheet 48.2
+    variable table {2 79.45 4 39.83 6 27.89 8 22.39}
+}
+
+# per end, linear in 1/w between the measured widths
+proc heads::ohms {width} {
+    variable table
+    set points [lsort -real -index 0 [lmap {w r} $table {list $w $r}]]
+    lassign [lindex $points 0] first
+    lassign [lindex $points end] last
+    if {$width < $first || $width > $last} {
+        error "no head resistance measured for a width of $width um"
+    }
+    foreach one [lrange $points 0 end-1] two [lrange $points 1 end] {
+        lassign $one w1 r1
+        lassign $two w2 r2
+        if {$width >= $w1 && $width <= $w2} {
+            set share [expr {(1.0 / $width - 1.0 / $w1) / (1.0 / $w2 - 1.0 / $w1)}]
+            return [expr {$r1 + $share * ($r2 - $r1)}]
+        }
+    }
+}
+
+# length of poly that gives the ohms of both heads at this width
+proc heads::length {width} {
+    variable sheet
+    return [expr {2.0 * [ohms $width] * $width / $sheet}]
+}
