@@ -1,5 +1,5 @@
 * cherry-hooper stage with source-follower feedback
-.subckt ch_stage vdd vss inp inn outp outn xp xn vbn
+.subckt ch_stage vdd vss inp inn outp outn xp xn vbn vbl
 
 * input pair
 xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; w l of 12 um2 for the untrimmed offset, near weak inversion, 8.6 mS at 0.47 mA
@@ -13,7 +13,7 @@ xrfn fn xn sky130_fd_pr__res_generic_po w=2 l=11.29
 * second pair
 xm3 outp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   ; narrower than the input pair, xp carries its gate
 xm4 outn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xm3t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 0.94 mA at tt, as the first tail
+xm3t s2 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; 0.94 mA at tt at a third of the density, because 2kT/q adds to vdsat hot
 
 * loads
 xr1p vdd tp sky130_fd_pr__res_generic_po w=2 l=4.23   ; r1 105 ohm, sets the follower loop gain near 0.6

@@ -1,5 +1,5 @@
 * bias mirror
-.subckt la_bias vdd vss ibias itrim vbn vbp
+.subckt la_bias vdd vss ibias itrim vbn vbl vbp
 
 * ibias mirrored up four times, so the main diode charges the tail gates at 400 uA
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; takes the 100 uA bench current
@@ -9,7 +9,12 @@ xmpc main up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=4
 
 * main diode, unit for every tail and sink at low density
 xmn0 main vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86   ; 0.4 mA, the density of 64/0.5 at 100 uA
-xrg main vbn sky130_fd_pr__res_generic_po w=1 l=2   ; 100 ohm to the 41 pF of tail gates
+xrg main vbn sky130_fd_pr__res_generic_po w=1 l=2   ; 100 ohm to the tail gates
+
+* low-density diode for the second tails and the driver tail
+xmpl low up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmn1 low vbl vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.68 pd=790.08 ps=810.66   ; 0.4 mA at a third of the main diode's density
+xrgl low vbl sky130_fd_pr__res_generic_po w=1 l=2
 
 * pmos diode for the trim dac, fed by itrim
 xrt itrim vbp vss sky130_fd_pr__res_high_po w=1 l=2   ; 1 kohm filters the dac gate line
@@ -32,5 +37,6 @@ xmp0_15 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 
 * gate nets, long runs to every tail, estimates
 cwvbn vbn vss 20f
+cwvbl vbl vss 20f
 cwvbp vbp vss 10f
 .ends

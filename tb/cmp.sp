@@ -14,10 +14,10 @@ vvdd vdd 0 {vdd}
 vvtt vtt 0 {vtt}
 
 * bias
-xbias vdd 0 ibias itrim vbn vbp la_bias
+xbias vdd 0 ibias itrim vbn vbl vbp la_bias
 
 * gain core at rest, for the common mode of its outputs
-xcore vdd 0 vtt vtt corep coren x1p x1n vbn la_core
+xcore vdd 0 vtt vtt corep coren x1p x1n vbn vbl la_core
 
 * differential ramp at the driver inputs, rising by step from one strobe to the next
 vramp ramp 0 pwl(0 {start} {tstop} {start + step*tstop/period})
@@ -25,7 +25,7 @@ bdp drvp 0 v = 0.5 * (v(corep) + v(coren)) + 0.5 * v(ramp)
 bdn drvn 0 v = 0.5 * (v(corep) + v(coren)) - 0.5 * v(ramp)
 
 * sense path as in raklim
-xdrv vdd 0 drvp drvn outp outn vbn cml_driver
+xdrv vdd 0 drvp drvn outp outn vbl cml_driver
 cload outp outn 100f
 xsense vdd 0 outp outn bufp bufn vbn ls_follower
 xlpf 0 bufp bufn lp ln rc_lpf

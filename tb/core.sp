@@ -15,9 +15,9 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 * the trim dac is left off, so xp and xn carry only the stage's own currents
-xcore vdd 0 inp inn corep coren xp xn vbn la_core
-xdrv vdd 0 corep coren outp outn vbn cml_driver
-xbias vdd 0 ibias itrim vbn vbp la_bias
+xcore vdd 0 inp inn corep coren xp xn vbn vbl la_core
+xdrv vdd 0 corep coren outp outn vbl cml_driver
+xbias vdd 0 ibias itrim vbn vbl vbp la_bias
 cload outp outn 100f
 
 .control
