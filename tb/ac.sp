@@ -23,30 +23,30 @@ set num_threads=1
 op
 
 * tail margins, vds over vdsat, worst of the chain
-* Every tail and sink mirrors the bias diode at its length and density, so the diode's vdsat stands
-* for theirs. The stage nets carry the names of the extracted core (xs1_s1 for xs1.s1), whose
-* devices cannot be probed.
+* Every tail and sink mirrors the diode of its bias line at that diode's length and density, so
+* the diode's vdsat stands for theirs: vbn for the first tails and the sinks, vbl for the second
+* tails and the driver tail. The extracted core carries the schematic's net names.
 let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = v(xdut.xdrv.s)
-let margin = min(margin, v(xdut.xcore.xs1_s1))
-let margin = min(margin, v(xdut.xcore.xs1_s2))
-let margin = min(margin, v(xdut.xcore.xs1_fp))
-let margin = min(margin, v(xdut.xcore.xs1_fn))
-let margin = min(margin, v(xdut.xcore.xs2_s1))
-let margin = min(margin, v(xdut.xcore.xs2_s2))
-let margin = min(margin, v(xdut.xcore.xs2_fp))
-let margin = min(margin, v(xdut.xcore.xs2_fn))
-let margin = min(margin, v(xdut.xcore.xs3_s1))
-let margin = min(margin, v(xdut.xcore.xs3_s2))
-let margin = min(margin, v(xdut.xcore.xs3_fp))
-let margin = min(margin, v(xdut.xcore.xs3_fn))
-let margin = min(margin, v(xdut.xcore.f1p))
-let margin = min(margin, v(xdut.xcore.f1n))
-let margin = min(margin, v(xdut.xcore.f2p))
-let margin = min(margin, v(xdut.xcore.f2n))
-let margin = min(margin, v(xdut.corep))
-let margin = min(margin, v(xdut.coren))
-let margin = margin - vdsat
+let vdsatl = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xdrv.s) - vdsatl
+let margin = min(margin, v(xdut.xcore.xs1.s2) - vdsatl)
+let margin = min(margin, v(xdut.xcore.xs2.s2) - vdsatl)
+let margin = min(margin, v(xdut.xcore.xs3.s2) - vdsatl)
+let margin = min(margin, v(xdut.xcore.xs1.s1) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs2.s1) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs3.s1) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs1.fp) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs1.fn) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs2.fp) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs2.fn) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs3.fp) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs3.fn) - vdsat)
+let margin = min(margin, v(xdut.xcore.f1p) - vdsat)
+let margin = min(margin, v(xdut.xcore.f1n) - vdsat)
+let margin = min(margin, v(xdut.xcore.f2p) - vdsat)
+let margin = min(margin, v(xdut.xcore.f2n) - vdsat)
+let margin = min(margin, v(xdut.corep) - vdsat)
+let margin = min(margin, v(xdut.coren) - vdsat)
 let tail_margin_mv = 1000 * margin
 print tail_margin_mv
 
