@@ -70,9 +70,9 @@ build/layout/la_core.gds: layout/la_core.tcl layout/rows.tcl spice/ch_stage.spic
 	test -s $@
 
 # magic's extraction with the fingers of each device merged, for the whole-circuit testbenches
-build/extracted/la_core_merged.spice: build/layout/la_core.gds tools/merge_fingers.tcl
+build/extracted/la_core_merged.spice: build/layout/la_core.gds tools/merge_fingers.tcl layout/heads.tcl spice/la_core.spice
 	$(SIGNOFF) extract signoff/la_core.toml la_core
-	tclsh tools/merge_fingers.tcl build/extracted/la_core.spice $@
+	tclsh tools/merge_fingers.tcl build/extracted/la_core.spice spice/la_core.spice $@
 
 clean:
 	rm -rf build
