@@ -1,11 +1,12 @@
-strongarm comparator input offset behind the offset sense path
+strongarm comparator input offset behind the whole chain and its offset sense path
+.include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
 .param vdd=1.8 vtt=1.0
 .param period = 80n
 .param delay = 40n
-.param start = -10.5m
-.param step = 1m
+.param start = 0
+.param step = 10u
 .param strobes = 21
 .param tstop = {delay + period*strobes}
 
@@ -13,27 +14,29 @@ strongarm comparator input offset behind the offset sense path
 vvdd vdd 0 {vdd}
 vvtt vtt 0 {vtt}
 
-* bias
-xbias vdd 0 ibias itrim vbn vbl vbp la_bias
+* trim code 32, inputs open
+vc5 code5 0 {vdd}
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+vshort short 0 0
 
-* gain core at rest, for the common mode of its outputs
-xcore vdd 0 vtt vtt corep coren x1p x1n vbn vbl la_core
-
-* differential ramp at the driver inputs, rising by step from one strobe to the next
+* 50 ohm sources at the termination level, an open-circuit differential ramp rising by step from
+* one strobe to the next
 vramp ramp 0 pwl(0 {start} {tstop} {start + step*tstop/period})
-bdp drvp 0 v = 0.5 * (v(corep) + v(coren)) + 0.5 * v(ramp)
-bdn drvn 0 v = 0.5 * (v(corep) + v(coren)) - 0.5 * v(ramp)
-
-* sense path as in raklim
-xdrv vdd 0 drvp drvn outp outn vbl cml_driver
-cload outp outn 100f
-xsense vdd 0 outp outn bufp bufn vbn ls_follower
-xlpf 0 bufp bufn lp ln rc_lpf
+esp srcp vtt ramp 0 0.5
+esn srcn vtt ramp 0 -0.5
+rsp srcp inp 50
+rsn srcn inn 50
 
 * strobe, one 10 ns period high in eight
 vclk clkin 0 pulse(0 {vdd} {delay} 30p 30p 10n {period})
-xbuf clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xcmp vdd 0 lp ln clk dec strongarm
+xbuf clkin 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
+cload outp outn 100f
 
 .ic v(dec)=0
 
@@ -46,24 +49,30 @@ xcmp vdd 0 lp ln clk dec strongarm
 
 .control
 set num_threads=1
-save v(lp) v(ln) v(dec) v(ramp)
+save v(xdut.sensep) v(xdut.sensen) v(dec) v(ramp)
 let half = supply/2
 
-* null and gain of the sense path ahead of the comparator, whose own offset can exceed the coarse ramp
-dc vramp -40m 40m 1m
-let vin = v(lp) - v(ln)
+* null and gain from the open-circuit drive to the comparator inputs, first coarse over the
+* untrimmed offset of the chain and then fine, because the chain limits a few hundred uV away
+dc vramp -40m 40m 0.1m
+let vin = v(xdut.sensep) - v(xdut.sensen)
+meas dc coarse find v(ramp) when vin=0
+let fine_low = coarse - 0.5m
+let fine_high = coarse + 0.5m
+dc vramp $&fine_low $&fine_high 5u
+let vin = v(xdut.sensep) - v(xdut.sensen)
 meas dc null find v(ramp) when vin=0
-let ramp_low = null - 4m
-let ramp_high = null + 4m
+let ramp_low = null - 50u
+let ramp_high = null + 50u
 meas dc vin_low find vin at=$&ramp_low
 meas dc vin_high find vin at=$&ramp_high
-let gain = (vin_high - vin_low)/8m
+let gain = (vin_high - vin_low)/100u
 setplot const
 
 * a coarse ramp of 1 mV steps at the comparator inputs over +-10 mV around that null, then a fine one
 * of 0.1 mV steps across its crossing
-let stepsize = 1m/dc1.gain
-let begin = dc1.null - 10.5*stepsize
+let stepsize = 1m/dc2.gain
+let begin = dc2.null - 10.5*stepsize
 let strobes = 21
 let pass = 1
 while pass <= 2
@@ -73,7 +82,7 @@ while pass <= 2
   reset
   let tstop = delay + period*strobes
   tran 5n $&tstop
-  let vin = v(lp) - v(ln)
+  let vin = v(xdut.sensep) - v(xdut.sensen)
 
   * first strobe to set dec
   let tdec = -1
