@@ -3,7 +3,8 @@ raklim small-signal gain, bandwidth and group delay
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
 .include $ROOT/tb/idle.inc
-.param vdd=1.8 vtt=1.0
+.param vdd=1.8 vtt=1.0 flat_names=0
+.csparam flat_names={flat_names}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -25,22 +26,21 @@ op
 * tail margins, vds over vdsat, worst of the chain
 * Every tail and sink mirrors the diode of its bias line at that diode's length and density, so
 * the diode's vdsat stands for theirs: vbn for the first tails and the sinks, vbl for the second
-* tails and the driver tail. The extracted core carries the schematic's net names.
+* tails and the driver tail. The merged core carries the schematic's net names, while signoff's
+* own extraction names an inner net instance_net (flat_names=1).
+set dot = "."
+if flat_names > 0
+  set dot = "_"
+end
 let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsatl = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = v(xdut.xdrv.s) - vdsatl
-let margin = min(margin, v(xdut.xcore.xs1.s2) - vdsatl)
-let margin = min(margin, v(xdut.xcore.xs2.s2) - vdsatl)
-let margin = min(margin, v(xdut.xcore.xs3.s2) - vdsatl)
-let margin = min(margin, v(xdut.xcore.xs1.s1) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs2.s1) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs3.s1) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs1.fp) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs1.fn) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs2.fp) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs2.fn) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs3.fp) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs3.fn) - vdsat)
+foreach stage 1 2 3
+  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s2) - vdsatl)
+  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s1) - vdsat)
+  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fp) - vdsat)
+  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fn) - vdsat)
+end
 let margin = min(margin, v(xdut.xcore.f1p) - vdsat)
 let margin = min(margin, v(xdut.xcore.f1n) - vdsat)
 let margin = min(margin, v(xdut.xcore.f2p) - vdsat)
