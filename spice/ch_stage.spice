@@ -2,29 +2,32 @@
 .subckt ch_stage vdd vss inp inn outp outn xp xn vbn vbl
 
 * input pair
-xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; w l of 12 um2 for the untrimmed offset, near weak inversion, 8.6 mS at 0.47 mA
+xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; 12 um2 of gate for the untrimmed offset, near weak inversion
 xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xm1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14   ; 2.5x the main bias diode, 0.94 mA at tt, low density so vdsat stays near 80 mV
+xm1t s1 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; low density as the second tail, because the follower level leaves it little headroom hot
 
-* feedback and load resistors, traded for bandwidth against the gain at fs_cold
-xrfp fp xp sky130_fd_pr__res_generic_po w=2 l=11.29   ; rf 280 ohm, 0.11 V drop at tt, 0.15 V at ss_hot
-xrfn fn xn sky130_fd_pr__res_generic_po w=2 l=11.29
+* feedback resistors
+* Lengths include the drawn heads, so the layout draws each body shorter by them.
+xrfp fp xp sky130_fd_pr__res_generic_po w=4 l=22.91   ; rf 280 ohm, 4 um wide to halve the mismatch that moves the held trim
+xrfn fn xn sky130_fd_pr__res_generic_po w=4 l=22.91
 
-* second pair
-xm3 outp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   ; narrower than the input pair, xp carries its gate
-xm4 outn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xm3t s2 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; 0.94 mA at tt at a third of the density, because 2kT/q adds to vdsat hot
+* second pair, cascoded
+xm3 cp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22   ; wide enough to win back the headroom that rf and the cascode take
+xm4 cn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm3c outp vdd cp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   ; takes the miller capacitance off xp
+xm4c outn vdd cn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xm3t s2 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; low density, because 2kT/q adds to vdsat hot
 
 * loads
-xr1p vdd tp sky130_fd_pr__res_generic_po w=2 l=4.23   ; r1 105 ohm, sets the follower loop gain near 0.6
-xr2p tp outp sky130_fd_pr__res_generic_po w=2 l=7.86   ; r2 195 ohm, r1 + r2 drop 0.14 V at tt
-xr1n vdd tn sky130_fd_pr__res_generic_po w=2 l=4.23
-xr2n tn outn sky130_fd_pr__res_generic_po w=2 l=7.86
+xr1p vdd tp sky130_fd_pr__res_generic_po w=8 l=9.89   ; r1 60 ohm sets the follower loop gain, 8 um wide as any narrower leaves too short a body
+xr2p tp outp sky130_fd_pr__res_generic_po w=4 l=18.41   ; r2 225 ohm, r2/r1 near 4 for a flat group delay
+xr1n vdd tn sky130_fd_pr__res_generic_po w=8 l=9.89
+xr2n tn outn sky130_fd_pr__res_generic_po w=4 l=18.41
 
 * feedback followers
-xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   ; wide to trim the vgs that the stack carries, 0.65 V at tt
+xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   ; wide to trim the vgs that the stack carries, wider costs group delay
 xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
-xm5t fp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; 63 uA on top of the 0.40 mA that rf carries
-xm6t fn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm5t fp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; keeps the follower on while its side of the input pair is off
+xm6t fn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends

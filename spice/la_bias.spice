@@ -1,20 +1,27 @@
 * bias mirror
-.subckt la_bias vdd vss ibias itrim vbn vbl vbp
+.subckt la_bias vdd vss ibias itrim vbn vbl vbd vbp
 
-* ibias mirrored up four times, so the main diode charges the tail gates at 400 uA
+* ibias mirrored up four times, so each diode charges its gate line at 0.4 mA
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; takes the 100 uA bench current
 xma up ibias vss vss sky130_fd_pr__nfet_01v8 w=272 l=0.5 nf=34 ad=39.44 as=41.76 pd=281.86 ps=298.44   ; 0.4 mA; its drain sits below the reference's, where 4x the width gave 3.86x
 xmpd up up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; pmos mirror at 0.4 mA
 xmpc main up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* main diode, unit for every tail and sink at low density
-xmn0 main vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86   ; 0.4 mA, the density of 64/0.5 at 100 uA
-xrg main vbn sky130_fd_pr__res_generic_po w=1 l=2   ; 100 ohm to the tail gates
+* sink diode, unit for every follower sink
+xmn0 main vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; high density, as the sinks have headroom to spare and small drains keep the follower outputs fast
+xrg main vbn sky130_fd_pr__res_generic_po w=1 l=2   ; 100 ohm to the sink gates
 
-* low-density diode for the second tails and the driver tail
+* low-density diode for the stage tails
 xmpl low up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmn1 low vbl vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.68 pd=790.08 ps=810.66   ; 0.4 mA at a third of the main diode's density
+xmn1 low vbl vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.68 pd=790.08 ps=810.66   ; low density, because 2kT/q adds to the tail vdsat hot
 xrgl low vbl sky130_fd_pr__res_generic_po w=1 l=2
+
+* driver diode, at the stage tails' density
+* The driver tail has a line of its own, because on vbl its gate overlap carried the driver's common
+* mode into every stage tail (a group delay step near 10 MHz). No gate resistor, so the step that
+* the driver keeps on its own line stays small.
+xmpv vbd up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmn2 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.68 pd=790.08 ps=810.66
 
 * pmos diode for the trim dac, fed by itrim
 xrt itrim vbp vss sky130_fd_pr__res_high_po w=1 l=2   ; 1 kohm filters the dac gate line
@@ -38,5 +45,6 @@ xmp0_15 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 * gate nets, long runs to every tail, estimates
 cwvbn vbn vss 20f
 cwvbl vbl vss 20f
+cwvbd vbd vss 10f
 cwvbp vbp vss 10f
 .ends

@@ -24,17 +24,18 @@ op
 
 * tail margins, vds over vdsat, worst of the chain
 * Every tail and sink mirrors the diode of its bias line at that diode's length and density, so
-* the diode's vdsat stands for theirs: vbn for the first tails and the sinks, vbl for the second
-* tails and the driver tail. The extracted core carries the schematic's net names.
+* the diode's vdsat stands for theirs: vbn for the sinks, vbl for the stage tails and vbd for the
+* driver tail. The extracted core carries the schematic's net names.
 let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsatl = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = v(xdut.xdrv.s) - vdsatl
+let vdsatd = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xdrv.s) - vdsatd
 let margin = min(margin, v(xdut.xcore.xs1.s2) - vdsatl)
 let margin = min(margin, v(xdut.xcore.xs2.s2) - vdsatl)
 let margin = min(margin, v(xdut.xcore.xs3.s2) - vdsatl)
-let margin = min(margin, v(xdut.xcore.xs1.s1) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs2.s1) - vdsat)
-let margin = min(margin, v(xdut.xcore.xs3.s1) - vdsat)
+let margin = min(margin, v(xdut.xcore.xs1.s1) - vdsatl)
+let margin = min(margin, v(xdut.xcore.xs2.s1) - vdsatl)
+let margin = min(margin, v(xdut.xcore.xs3.s1) - vdsatl)
 let margin = min(margin, v(xdut.xcore.xs1.fp) - vdsat)
 let margin = min(margin, v(xdut.xcore.xs1.fn) - vdsat)
 let margin = min(margin, v(xdut.xcore.xs2.fp) - vdsat)

@@ -14,7 +14,7 @@ vvdd vdd 0 {vdd}
 vvtt vtt 0 {vtt}
 
 * bias
-xbias vdd 0 ibias itrim vbn vbl vbp la_bias
+xbias vdd 0 ibias itrim vbn vbl vbd vbp la_bias
 
 * gain core at rest, for the common mode of its outputs
 xcore vdd 0 vtt vtt corep coren x1p x1n vbn vbl la_core
@@ -25,7 +25,7 @@ bdp drvp 0 v = 0.5 * (v(corep) + v(coren)) + 0.5 * v(ramp)
 bdn drvn 0 v = 0.5 * (v(corep) + v(coren)) - 0.5 * v(ramp)
 
 * sense path as in raklim
-xdrv vdd 0 drvp drvn outp outn vbl cml_driver
+xdrv vdd 0 drvp drvn outp outn vbd cml_driver
 cload outp outn 100f
 xsense vdd 0 outp outn bufp bufn vbn ls_follower
 xlpf 0 bufp bufn lp ln rc_lpf

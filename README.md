@@ -19,7 +19,7 @@ no offset-cancellation loop, so its group delay is flat down to DC.
                                       |                                                               ls_follower
                                  raklim_cal  <-- dec -- strongarm <-- rc_lpf <--------------------------------+
         short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
- ibias (100 uA at 27 C, PTAT over res_high_po) -> la_bias -> vbn (every tail and sink)
+ ibias (100 uA at 27 C, PTAT over res_high_po) -> la_bias -> vbl, vbd, vbn (stage tails, driver tail, sinks)
  itrim (35 uA at 27 C, a quarter PTAT, over res_high_po) -> la_bias -> vbp (trim_dac)
 ```
 
@@ -99,22 +99,28 @@ testbench of `signoff/raklim.toml` simulates its extracted netlist.
 | Cell | Ports | Function |
 |---|---|---|
 | rx_term | vdd vss vtt inp inn short | 50 ohm from each input to vtt, native nfet short across the inputs |
-| ch_stage | vdd vss inp inn outp outn xp xn vbn | Cherry-Hooper stage with follower feedback |
+| ch_stage | vdd vss inp inn outp outn xp xn vbn vbl | Cherry-Hooper stage with follower feedback and a cascoded second pair |
 | ls_follower | vdd vss inp inn outp outn vbn | level-shifting source followers |
-| cml_driver | vdd vss inp inn outp outn vbn | differential pair with poly loads |
+| cml_driver | vdd vss inp inn outp outn vbd | differential pair with poly loads |
 | trim_dac | vdd vss vbp code5 .. code0 search outp outn | 6-bit binary PMOS current-steering DAC, and one unit that moves it half a step down while search is high |
 | rc_lpf | vss inp inn outp outn | series res_high_po and MIM capacitor a side |
 | strongarm | vdd vss inp inn clk dec | StrongARM latch with a NAND set-reset latch |
-| la_bias | vdd vss ibias itrim vbn vbp | ibias mirrored up four times into the main NMOS diode, PMOS diode for itrim |
+| la_bias | vdd vss ibias itrim vbn vbl vbd vbp | ibias mirrored up four times into three NMOS diodes (sinks, stage tails, driver tail), PMOS diode for itrim |
 
 The ports of raklim are vdd, vss, vtt, inp, inn, outp, outn, ibias, itrim,
 code5 to code0, cmp_clk, short and dec. trim_dac outp is wired to stage-1 xn,
 so raising the code raises v(outp) - v(outn). The offset sense path takes its
 own ls_follower, so the low-pass capacitors stay off the signal path.
 
-Every tail and sink mirrors the 256/0.5 main diode of la_bias, which carries
-ibias mirrored up four times so that the 41 pF of tail gates charges within the
-reset, at a density low enough that the tail Vdsat is about 80 mV at tt. The
+Every tail and sink mirrors one of three NMOS diodes in la_bias, each fed
+0.4 mA from ibias mirrored up four times, so that every gate line charges within
+the reset. The stage tails mirror the 768/0.5 diode on vbl, at a density low
+enough that their Vdsat stays near 60 mV at tt, because 2kT/q adds to it hot.
+The driver tail mirrors a diode of the same density on vbd, a line of its own,
+because on vbl its gate overlap carried the driver's common mode into every
+stage tail and put a group delay step near 10 MHz. The follower sinks mirror the
+64/0.5 diode on vbn at four times that density: they have headroom to spare,
+and their smaller drains keep the follower outputs fast. The
 trim cells mirror a PMOS diode fed by itrim, so the step (2 Iu / gm1) follows
 the ratio of two voltages over the same resistor type. itrim is a quarter PTAT
 because gm1 of the moderately inverted input pair falls more slowly than 1/T.
@@ -281,7 +287,7 @@ Four planted faults are in place, each a patch that signoff applies to a copy:
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/reversed_trim.patch` | trim DAC wired to stage 1 the wrong way round | function_tt |
-| `tests/faults/short_driver_loads.patch` | driver loads drawn at half length, 65 ohm; moves the model's driver gain and swing | gain |
+| `tests/faults/short_driver_loads.patch` | driver loads drawn at half length, 57.5 ohm; moves the model's driver gain and swing | gain |
 | `tests/faults/inverted_decision.patch` | search clears the trial bit when the output was low | logic_bench |
 | `tests/faults/crossed_second_pair.patch` | second-pair gates crossed in the layout script | LVS of la_core |
 
