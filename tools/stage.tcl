@@ -333,7 +333,7 @@ proc stage::operating_point {options} {
     set handle [open $deck_path w]
     puts $handle [op_deck $options [read_file [file join $root [dict get $options cell]]] $library]
     close $handle
-    if {[catch {exec ngspice -b $deck_path >& $log_path}]} {
+    if {[catch {exec ngspice -D ngbehavior=hsa -b $deck_path >& $log_path}]} {
         error "ngspice failed on the operating point, see $log_path"
     }
     op_figures [read_file $log_path]
@@ -522,7 +522,9 @@ proc stage::simulate {options sets} {
     puts $handle [deck $options $sets [read_file $cell_path] $bias_path $library $data_path]
     close $handle
 
-    if {[catch {exec ngspice -b $deck_path >& $log_path}]} {
+    # Devices over 1 mm wide, such as the tails, find a model bin only in the hsa compatibility
+    # mode, which signoff sets for its own runs too.
+    if {[catch {exec ngspice -D ngbehavior=hsa -b $deck_path >& $log_path}]} {
         error "ngspice failed, see $log_path"
     }
     if {![file exists $data_path]} {
