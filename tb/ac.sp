@@ -25,19 +25,20 @@ op
 
 * tail margins, vds over vdsat, worst of the chain
 * Every tail and sink mirrors the diode of its bias line at that diode's length and density, so
-* the diode's vdsat stands for theirs: vbn for the first tails and the sinks, vbl for the second
-* tails and the driver tail. The merged core carries the schematic's net names, while signoff's
-* own extraction names an inner net instance_net (flat_names=1).
+* the diode's vdsat stands for theirs: vbn for the sinks, vbl for the stage tails and vbd for the
+* driver tail. The merged core carries the schematic's net names, while signoff's own extraction
+* names an inner net instance_net (flat_names=1).
 set dot = "."
 if flat_names > 0
   set dot = "_"
 end
 let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsatl = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = v(xdut.xdrv.s) - vdsatl
+let vdsatd = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(xdut.xdrv.s) - vdsatd
 foreach stage 1 2 3
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s2) - vdsatl)
-  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s1) - vdsat)
+  let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s1) - vdsatl)
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fp) - vdsat)
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fn) - vdsat)
 end

@@ -333,7 +333,7 @@ proc stage::operating_point {options} {
     set handle [open $deck_path w]
     puts $handle [op_deck $options [read_file [file join $root [dict get $options cell]]] $library]
     close $handle
-    if {[catch {exec ngspice -b $deck_path >& $log_path}]} {
+    if {[catch {exec ngspice -D ngbehavior=hsa -b $deck_path >& $log_path}]} {
         error "ngspice failed on the operating point, see $log_path"
     }
     op_figures [read_file $log_path]
@@ -451,7 +451,7 @@ proc stage::deck {options sets cell_text bias_path library data_path} {
             "vdd$index vdd$index 0 [dict get $options vdd]" \
             "ibias$index vdd$index ibias$index [dict get $options ibias]" \
             "itrim$index itrim$index 0 35u" \
-            "xbias$index vdd$index 0 ibias$index itrim$index vbn$index vbl$index vbp$index la_bias" \
+            "xbias$index vdd$index 0 ibias$index itrim$index vbn$index vbl$index vbd$index vbp$index la_bias" \
             "vcm$index cm$index 0 [dict get $options cm]" \
             "vinp$index inp$index cm$index dc 0 ac 0.5" \
             "vinn$index inn$index cm$index dc 0 ac 0.5 180" \
@@ -522,7 +522,9 @@ proc stage::simulate {options sets} {
     puts $handle [deck $options $sets [read_file $cell_path] $bias_path $library $data_path]
     close $handle
 
-    if {[catch {exec ngspice -b $deck_path >& $log_path}]} {
+    # Devices over 1 mm wide, such as the tails, find a model bin only in the hsa compatibility
+    # mode, which signoff sets for its own runs too.
+    if {[catch {exec ngspice -D ngbehavior=hsa -b $deck_path >& $log_path}]} {
         error "ngspice failed, see $log_path"
     }
     if {![file exists $data_path]} {
