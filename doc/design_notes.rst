@@ -119,13 +119,11 @@ Run time of the extracted core
 ------------------------------
 
 Magic extracts every finger of a transistor as a device of its own, 1266 in
-la_core. With that netlist a dac run took 12 minutes, an offset run 3 minutes
-and a comparator sample nearly 3, so the signoff run would have passed its
-120 CPU-minute budget several times over. ``tools/merge_fingers.tcl`` writes
-the fingers that share their nets back as one device of the schematic's form,
-53 in all, and keeps every capacitor. signoff/raklim.toml simulates that
-netlist, and the whole run takes about 40 CPU minutes. The crossings and the
-core's own configuration keep Magic's netlist.
+the first drawing of la_core. With that netlist a dac run took 12 minutes, an
+offset run 3 minutes and a comparator sample nearly 3, so the signoff run would
+have passed its CPU budget several times over. ``tools/merge_fingers.tcl``
+writes the fingers that share their nets back as one device, and keeps every
+capacitor. The merged netlist runs about ten times faster.
 
 Core gain after the bandwidth trade
 -----------------------------------
@@ -140,12 +138,20 @@ stays open in signoff/pending.
 Corner models of fingered devices
 ---------------------------------
 
-The kit's corner shift of the threshold is computed from the instance width.
-The schematic's w=80 nf=16 pair and the extracted sixteen fingers of 5 um
-therefore differ at the process corners (the input-pair current by about 6% at
-fs_cold), and the extracted core has about 0.5 dB less gain at fs_cold than
-its schematic. At tt the two agree. The extracted netlist is the one signed
-off.
+The kit computes a device's corner shift of threshold from its instance width.
+The first merge wrote each device in the schematic's form, w=80 nf=16, which
+takes the corner shift of an 80 um device, while the drawn device is sixteen
+fingers of 5 um. At fs_cold the merged core gave 31.2 dB and 311 mVppd where
+Magic's own netlist gave 30.69 dB and 295.5 mVppd, under the 300 mVppd row.
+The merge now writes each device as one finger with m and mult equal to the
+finger count (w=5 nf=1 m=16 mult=16), and averages the junctions over the
+fingers, swapping them for a finger drawn the other way round. mult keeps the
+mismatch area right, because the kit divides its mismatch by the square root of
+l w mult. On the landed drawing that form gave Magic's per-finger figures to
+five digits at ss_cold and fs_cold (``make merge-check``, table in the
+datasheet). The schematic keeps w=80 nf=16, so schematic figures at the process
+corners differ from extracted ones by about 0.5 dB at fs_cold, and only the
+extracted figures are signed off.
 
 Bias line slewing at power-up
 -----------------------------
@@ -167,12 +173,18 @@ Offset drift over temperature
 -----------------------------
 
 With the step ratio within 2%, the held trim still missed 1 mV on 2 of 8
-samples at ss_cold (1.07 and 1.56 mV). In those samples the code found at
--20 C and the code found at 105 C differ by up to 3 steps: the offset itself
-moves by about 1.5 mV over the range in the kit's mismatch model, although
-the untrimmed offsets are only -2.2 to +2.7 mV at tt. A half-step shift of the
-trim codes would centre the quantisation but cannot remove a drift of that
-size. The row stays open with its best figure.
+samples at ss_cold (1.07 and 1.56 mV). The earlier reading that the offset of
+those samples moved by up to 3 steps was not reproduced: the largest drift is
+2.1 steps, and it is the offset's own, 87 to 100% of the error in the failing
+samples. The kit's mismatch varies the threshold of a MOS device and the value
+of a resistor, both fixed over temperature, but a resistor mismatch reaches the
+input as its ratio times Id/gm of the input pair, which rises about 1.44 times
+from -20 C to 105 C. Perturbing each stage-1 device by itself gave 0.174 mV of
+drift for 1% of Rf and 0.074 mV for 1% of R2, and with the kit's coefficients
+Rf makes 0.31 mV of the 0.36 mV drift sigma. With Rf and R2 of res_generic_po
+at 4 um (four times the old area) the worst sample was 1.012 mV, and with Rf at
+6 um it is 0.91 mV over 8 samples on the schematic (hold testbench at
+ss_cold).
 
 Held trim in one run
 --------------------
@@ -224,13 +236,16 @@ Comparator bench at its real common mode
 ----------------------------------------
 
 The first comparator bench fed the StrongARM at 1.65 V. In raklim it sits
-behind the sense follower at 0.83 to 1.11 V. The bench now builds the sense
-path from the cells (driver, ls_follower, rc_lpf) with the common mode of an
-idle la_core. A fixed +-12 mV ramp then missed 2 of 20 samples, because the
-driver and sense follower have an offset of their own (4.5 mV sigma at the
-driver input). The bench nulls that offset with a short DC sweep before the
-ramp. At the real common mode the integration capacitors no longer change the
-latch share of the offset, and the sigma is 1.62 mV over 20 samples at tt.
+behind the sense follower at 0.83 to 1.11 V. The second bench built the sense
+path from the cells, but drove the driver from ideal sources at the rest level
+of an idle la_core, an ideal element between two blocks of the IP. The bench
+now drives the whole raklim from its pins through 50 ohm, with the code at 32,
+so the comparator sees the real chain, driver, sense follower and low-pass.
+A coarse and a fine DC sweep find the null and the gain from the pins to the
+comparator inputs, because the chain limits a few hundred microvolts from its
+null, and the ramp then steps by 1 mV and 0.1 mV at the comparator inputs. On
+the schematic at tt the sigma is 1.66 mV over 20 samples, every decision
+clean, at about 23 CPU seconds a sample.
 
 Reversed trim hook-up meets the step row
 ----------------------------------------
@@ -289,3 +304,64 @@ Fixed-step integration of the model
 With a semi-implicit Euler step of 0.5 ps, four sections of known poles gave
 a bandwidth 1.1% low. A Heun step at the same 0.5 ps gives it within 0.05%,
 so the model keeps the 0.5 ps step that 2 Gb/s edges need.
+
+Second tails short of headroom hot
+----------------------------------
+
+At ss and fs, 1.71 V, 105 C with low resistors, the second tails of stages 2
+and 3 and the driver tail kept 24 to 27 mV over Vdsat. The tails carry about
+28% more current there, and 2kT/q (65 mV at 105 C) adds to the effective
+overdrive, so Vdsat reached 117 mV and fell only slowly with width. Those tails
+now run at a third of the density (1920/0.5 for 0.94 mA) from a diode of their
+own density, vbl. The first tails of stages 2 and 3 then kept 31 mV there,
+because their sources sit an input-pair Vgs below the follower output, so every
+stage tail mirrors vbl. The stage-1 tail current moved by less than 1% at
+every corner.
+
+Follower outputs loaded by their sinks
+--------------------------------------
+
+At the tails' density the ls_follower sinks were 384/0.5, and their drain
+junction and gate overlap put about 240 fF on each follower output, over half
+of that node. Each follower reached only 3.85 GHz at ss_cold, the one into the
+driver 2.93 GHz. The sinks have about 0.6 V to spare, so vbn now feeds only
+sinks, from a 64/0.5 diode at four times the tails' density, and the chain at
+ss_cold went from 1.77 to 1.99 GHz on the schematic at no extra current.
+
+Group delay step from the shared tail line
+------------------------------------------
+
+With the stage tails and the driver tail on one line, the group delay at
+ss_hot stepped by 12 to 16 ps between 2 and 30 MHz. The offset at code 32,
+amplified by the chain, unbalances the later pairs, so the driver's tail node
+carries part of the signal, and its 6720 um of gate overlap fed that into the
+line, whose pole with the tail gates sits near 10 MHz, and so into every stage
+tail. A 1 kohm gate resistor in the driver left a step of 15 ps of its own. The
+driver tail now mirrors a diode of its own, vbd, with no gate resistor, and the
+step at ss_hot is 3.2 ps. The step grows with the gain ahead of the driver.
+
+Headroom taken by the cascode
+-----------------------------
+
+The second pair is cascoded by a device with its gate at vdd, which takes the
+Miller capacitance off xp. It cost 23 mV of the second tails' margin, because
+the pair's Vds fell from 1.36 V to about 0.7 V and the lvt threshold rose with
+it (less DIBL). A 64 um pair and R1 at 60 ohm gave the margin back. A cascode
+in the driver cost 21 mV of the driver tail's margin for the same reason and
+slowed its output, so the driver has none.
+
+Wider feedback followers
+------------------------
+
+Widening the feedback followers from 320 to 640 um lowered their Vgs in the
+stack but cost 7 to 13% of stage bandwidth and raised the group delay variation
+at ss_hot from about 5 to 19 to 21 ps, so they stay at 320 um.
+
+Stage solver on wide devices
+----------------------------
+
+Once the tails passed 1 mm of width, ``make stage`` stopped with "could not
+find a valid modelname", because ngspice looks up the model bins of such
+widths only in hsa mode. The solver runs ngspice with ``-D ngbehavior=hsa``,
+as the signoff runs do.
+
