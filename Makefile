@@ -9,7 +9,7 @@ SEED ?= 1
 all: build
 
 build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice \
-	build/layout/la_core.gds build/extracted/la_core_merged.spice
+	build/layout/la_core.gds build/lvs/ch_stage.spice build/extracted/la_core_merged.spice
 
 build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
 	mkdir -p build
@@ -60,18 +60,25 @@ test: build
 
 # la_core drawn in Magic from the kit's generators, then signed off
 .PHONY: layout
-layout: build/layout/la_core.gds
+layout: build/layout/la_core.gds build/lvs/ch_stage.spice
 	$(SIGNOFF) run signoff/la_core.toml
 
 # Magic exits 0 when the script fails, so a stale GDS is removed first
-build/layout/la_core.gds: layout/la_core.tcl layout/rows.tcl spice/ch_stage.spice spice/ls_follower.spice
+build/layout/la_core.gds: layout/la_core.tcl layout/rows.tcl layout/heads.tcl spice/la_core.spice spice/ch_stage.spice \
+		spice/ls_follower.spice
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/la_core.tcl </dev/null
 	test -s $@
 
-# magic's extraction with the fingers of each device merged, for the whole-circuit testbenches
-build/extracted/la_core_merged.spice: build/layout/la_core.gds tools/merge_fingers.tcl
-	$(SIGNOFF) extract signoff/la_core.toml la_core
+# the stage's schematic with each resistor's body as drawn, which LVS compares
+build/lvs/ch_stage.spice: spice/ch_stage.spice tools/as_drawn.tcl layout/heads.tcl
+	tclsh tools/as_drawn.tcl spice/ch_stage.spice $@
+
+# magic's capacitance-only extraction with the fingers of each device merged, for the
+# whole-circuit testbenches; signoff/la_core.toml extracts with resistance
+build/extracted/la_core_merged.spice: build/layout/la_core.gds build/lvs/ch_stage.spice layout/extract.toml \
+		tools/merge_fingers.tcl
+	$(SIGNOFF) extract layout/extract.toml la_core
 	tclsh tools/merge_fingers.tcl build/extracted/la_core.spice $@
 
 clean:

@@ -1,31 +1,76 @@
 namespace eval lay {
     variable tracks {}
+    variable risers {}
     variable cells {}
     variable top la_core
 }
 
-# netlist sizes
+# netlist sizes and nets
 
-proc lay::read_devices {path} {
-    set found [dict create]
+proc lay::read_lines {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
     regsub -all {\n\+} $text " " text
+    set lines {}
     foreach line [split $text "\n"] {
-        set line [string tolower [lindex [split $line ";"] 0]]
-        if {![string match x* $line]} {
+        set line [string trim [string tolower [lindex [split $line ";"] 0]]]
+        if {$line ne "" && ![string match {[*]*} $line]} {
+            lappend lines [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $lines
+}
+
+# each device's model, w, l, nf and nets, in the order of its subcircuit's line
+proc lay::read_devices {path} {
+    set found [dict create]
+    foreach words [read_lines $path] {
+        if {![string match x* [lindex $words 0]]} {
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
-        set model [lsearch -inline -glob $words sky130_fd_pr__*]
-        set sizes [dict create model [string range $model 14 end] nf 1]
-        foreach word $words {
+        set at [lsearch -glob $words sky130_fd_pr__*]
+        if {$at < 0} {
+            continue
+        }
+        set sizes [dict create model [string range [lindex $words $at] 14 end] nf 1 \
+            nets [lrange $words 1 [expr {$at - 1}]]]
+        foreach word [lrange $words [expr {$at + 1}] end] {
             if {[regexp {^(w|l|nf)=([0-9.e+-]+)$} $word -> key value]} {
                 dict set sizes $key $value
             }
         }
         dict set found [lindex $words 0] $sizes
+    }
+    return $found
+}
+
+# ports of every subcircuit, and the instances of one: {name cell nets} in order
+proc lay::read_ports {paths} {
+    set ports [dict create]
+    foreach path $paths {
+        foreach words [read_lines $path] {
+            if {[lindex $words 0] eq ".subckt"} {
+                dict set ports [lindex $words 1] [lrange $words 2 end]
+            }
+        }
+    }
+    return $ports
+}
+
+proc lay::read_instances {path cell} {
+    set inside 0
+    set found {}
+    foreach words [read_lines $path] {
+        switch -glob -- [lindex $words 0] {
+            .subckt {set inside [expr {[lindex $words 1] eq $cell}]}
+            .ends {set inside 0}
+            x* {
+                if {$inside && [lsearch -glob $words sky130_fd_pr__*] < 0} {
+                    lappend found [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]
+                }
+            }
+        }
     }
     return $found
 }
@@ -57,6 +102,7 @@ proc lay::via {type x1 y1 x2 y2} {
         via1 {metal1 0.03 metal2 0.03}
         via2 {metal2 0.045 metal3 0.03}
         via3 {metal3 0.03 metal4 0.03}
+        via4 {metal4 0.0 metal5 0.12}
     }
     foreach {layer grow} [dict get $stack $type] {
         rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
@@ -80,6 +126,12 @@ proc lay::place {cell x y} {
 proc lay::track {net sides y height x1 x2} {
     variable tracks
     lappend tracks [list $net $sides $y $height $x1 $x2]
+}
+
+# a supply track that the straps above reach through stacked vias
+proc lay::riser {net y height x1 x2} {
+    variable risers
+    lappend risers [list $net $y $height $x1 $x2]
 }
 
 # unit order
@@ -150,10 +202,12 @@ proc lay::fet_cell {model width length fingers strips} {
     dict set params viagl 100
     dict set params viagr 100
 
-    # the units' own regions get metal1 only under their tracks: full strips
-    # put about 20 ff on each pair drain. the common regions keep full strips
-    # only as a pair's sources, where resistance would cost gm.
-    dict set params viadrn 0
+    # full metal1 strips over the common regions (strips 1) or over every
+    # region (strips 2). a pair drain gets metal1 only under its track, since
+    # full strips put about 20 ff on it. sources need them, where resistance
+    # would cost gm or a tail's current, and so do the tails' drains, whose
+    # local interconnect took several mV of headroom.
+    dict set params viadrn [expr {$strips > 1 ? 100 : 0}]
     dict set params viasrc [expr {$strips ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
     load $lay::top
@@ -171,11 +225,11 @@ proc lay::fet_cell {model width length fingers strips} {
     return $found
 }
 
-# one diffusion holds units of two devices between two dummies. the regions
-# between units carry the common net and each unit's middle region its own.
-# the dummies are on the common net with all three terminals, so lvs drops them.
-# a row is a dict of model width length order strips, and {net sides} for
-# common a b gate_a gate_b.
+# one diffusion holds units of one or two devices between two dummies. the
+# regions between units carry the common net and each unit's middle region its
+# own. the dummies are on the common net with all three terminals, so lvs drops
+# them. a row is a dict of model width length order strips, and {net sides}
+# for common a gate_a, and b gate_b where order holds b.
 proc lay::fet_row_fingers {row} {
     return [expr {2 * [llength [dict get $row order]] + 2}]
 }
@@ -186,10 +240,20 @@ proc lay::fet_row_extent {row} {
         [dict get $row strips]]
     set ringy [dict get $geometry ringy]
     set split [expr {[dict get $row length] < 0.26}]
-    set gates [lsort -unique [list [lindex [dict get $row gate_a] 0] [lindex [dict get $row gate_b] 0]]]
+    set gates [row_gates $row]
     set above [expr {$ringy + 1.2 * [llength $gates]}]
     set below [expr {$split ? $above : $ringy + 0.4}]
     return [list [dict get $geometry ringx] $below $above]
+}
+
+proc lay::row_gates {row} {
+    set gates {}
+    foreach key {gate_a gate_b} {
+        if {[dict exists $row $key]} {
+            lappend gates [lindex [dict get $row $key] 0]
+        }
+    }
+    return [lsort -unique $gates]
 }
 
 proc lay::fet_row {row x y} {
@@ -217,8 +281,10 @@ proc lay::fet_row {row x y} {
     lappend gates {}
     set sides [dict create]
     foreach key {common a b gate_a gate_b} {
-        lassign [dict get $row $key] net side
-        dict set sides $net $side
+        if {[dict exists $row $key]} {
+            lassign [dict get $row $key] net side
+            dict set sides $net $side
+        }
     }
 
     # region tracks: a, common, b
@@ -226,19 +292,25 @@ proc lay::fet_row {row x y} {
     if {$common_height < 0.3} {
         error "fingers of $width um are too narrow for three tracks"
     }
+    # 0.8 um where the fingers allow, for two vias a column and at the lines
+    set own [expr {$width / 2.0 - 1.15 - $common_height / 2.0 >= 0.3 ? 0.8 : 0.4}]
     set levels [dict create \
-        [lindex [dict get $row a] 0] [list [expr {$y + $width / 2.0 - 0.55}] 0.4] \
-        $common [list $y $common_height] \
-        [lindex [dict get $row b] 0] [list [expr {$y - $width / 2.0 + 0.55}] 0.4]]
+        [lindex [dict get $row a] 0] [list [expr {$y + $width / 2.0 - 0.35 - $own / 2.0}] $own] \
+        $common [list $y $common_height]]
+    if {[dict exists $row b]} {
+        dict set levels [lindex [dict get $row b] 0] [list [expr {$y - $width / 2.0 + 0.35 + $own / 2.0}] $own]
+    }
     set first [expr {$x - $fingers / 2.0 * $pitch}]
     set last [expr {$first + $fingers * $pitch}]
 
-    # outer regions
+    # outer regions, which the kit contacts itself where every region has strips
     foreach column [list $first $last] {
         rect metal1 [expr {$column - 0.115}] [expr {$y - $width / 2.0}] \
             [expr {$column + 0.115}] [expr {$y + $width / 2.0}]
-        via mcon [expr {$column - 0.085}] [expr {$y - $width / 2.0 + 0.1}] \
-            [expr {$column + 0.085}] [expr {$y + $width / 2.0 - 0.1}]
+        if {$strips < 2} {
+            via mcon [expr {$column - 0.085}] [expr {$y - $width / 2.0 + 0.1}] \
+                [expr {$column + 0.085}] [expr {$y + $width / 2.0 - 0.1}]
+        }
     }
     dict for {net level} $levels {
         lassign $level level height
@@ -251,7 +323,7 @@ proc lay::fet_row {row x y} {
             }
             set column [expr {$first + $index * $pitch}]
             lappend xs $column
-            if {($index % 2 == 0 || !$strips) && $index > 0 && $index < $fingers} {
+            if {($index % 2 == 0 ? $strips < 2 : !$strips) && $index > 0 && $index < $fingers} {
                 via mcon [expr {$column - 0.085}] $low [expr {$column + 0.085}] $high
             }
             rect metal1 [expr {$column - 0.16}] $low [expr {$column + 0.16}] $high
@@ -259,6 +331,9 @@ proc lay::fet_row {row x y} {
         }
         track $net [dict get $sides $net] $level $height \
             [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+        if {$net in {vdd vss}} {
+            riser $net $level $height [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+        }
     }
 
     # dummy gates to the outer regions
@@ -274,7 +349,7 @@ proc lay::fet_row {row x y} {
 
     # gates to tracks above, and below where the kit alternates the contacts;
     # the two nets are 0.9 um apart, as coupling between sides counts twice
-    set nets(1) [lsort -unique [list [lindex [dict get $row gate_a] 0] [lindex [dict get $row gate_b] 0]]]
+    set nets(1) [row_gates $row]
     set nets(-1) [lreverse $nets(1)]
     foreach direction {1 -1} {
         if {$direction == -1 && !$split} {
@@ -344,61 +419,70 @@ proc lay::tap_ring {x1 y1 x2 y2} {
     }
 }
 
-# resistors: dummy, rf, r2 over r1, r2 over r1, rf, dummy
+# resistors: dummy, rf, r2 over r1, r2 over r1, rf, dummy. a row holds
+# {width body} for feedback, upper and lower, with the body as drawn, and nets.
 proc lay::res_row_extent {row} {
-    lassign [res_row_geometry $row] columns bottom
-    return [list [expr {[lindex $columns end] + 0.7}] [expr {-$bottom + 1.1}] 3.0]
+    lassign [res_row_geometry $row] columns widths bottom
+    return [list [expr {[lindex $columns end] + [lindex $widths end] / 2.0 + 0.7}] [expr {-$bottom + 1.1}] 3.0]
 }
 
-proc lay::res_pitch {width} {
-    return [expr {$width + 0.8}]
+# column centres, 0.8 um apart at the edges, and their widths
+proc lay::res_columns {row} {
+    set outer [lindex [dict get $row feedback] 0]
+    set inner [expr {max([lindex [dict get $row upper] 0], [lindex [dict get $row lower] 0])}]
+    set centres {}
+    set edge 0.4
+    foreach width [list $inner $outer $outer] {
+        lappend centres [expr {$edge + $width / 2.0}]
+        set edge [expr {$edge + $width + 0.8}]
+    }
+    set columns [concat [lmap centre [lreverse $centres] {expr {-$centre}}] $centres]
+    return [list $columns [list $outer $outer $inner $inner $outer $outer]]
 }
 
 proc lay::res_row_geometry {row} {
-    set width [dict get $row width]
-    set pitch [res_pitch $width]
-    set columns {}
-    foreach index {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-        lappend columns [expr {$index * $pitch}]
+    lassign [res_columns $row] columns widths
+    foreach part {feedback upper lower} {
+        set half($part) [dict get [res_cell {*}[dict get $row $part]] half]
     }
-    set feedback [dict get [res_cell $width [dict get $row feedback]] half]
-    set upper [dict get [res_cell $width [dict get $row upper]] half]
-    set lower [dict get [res_cell $width [dict get $row lower]] half]
-    set bottom [expr {-max(2 * $feedback, 2 * $upper + 0.4 + 2 * $lower)}]
-    return [list $columns $bottom $feedback $upper $lower]
+    set bottom [expr {-max(2 * $half(feedback), 2 * $half(upper) + 0.4 + 2 * $half(lower))}]
+    return [list $columns $widths $bottom $half(feedback) $half(upper) $half(lower)]
 }
 
 proc lay::res_row {row x top} {
-    set width [dict get $row width]
-    lassign [res_row_geometry $row] columns bottom feedback upper lower
+    lassign [res_row_geometry $row] columns widths bottom feedback upper lower
     set columns [lmap column $columns {expr {$x + $column}}]
     set nets [dict get $row nets]
-    set headu [expr {$upper - [dict get $row upper] / 2.0}]
-    set headl [expr {$lower - [dict get $row lower] / 2.0}]
-    set cellf [dict get [res_cell $width [dict get $row feedback]] cell]
-    set cellu [dict get [res_cell $width [dict get $row upper]] cell]
-    set celll [dict get [res_cell $width [dict get $row lower]] cell]
+    lassign [dict get $row feedback] widthf
+    lassign [dict get $row upper] widthu bodyu
+    lassign [dict get $row lower] widthl bodyl
+    set headu [expr {$upper - $bodyu / 2.0}]
+    set headl [expr {$lower - $bodyl / 2.0}]
+    set cellf [dict get [res_cell {*}[dict get $row feedback]] cell]
+    set cellu [dict get [res_cell {*}[dict get $row upper]] cell]
+    set celll [dict get [res_cell {*}[dict get $row lower]] cell]
 
     # columns
     foreach index {0 1 4 5} {
         place $cellf [lindex $columns $index] [expr {$top - $feedback}]
     }
     set joint [expr {$top - 2 * $upper - 0.2}]
+    set narrow [expr {min($widthu, $widthl)}]
     foreach index {2 3} {
         place $cellu [lindex $columns $index] [expr {$top - $upper}]
         place $celll [lindex $columns $index] [expr {$joint - 0.2 - $lower}]
-        rect metal1 [expr {[lindex $columns $index] - $width / 2.0 + 0.05}] [expr {$joint - 0.5}] \
-            [expr {[lindex $columns $index] + $width / 2.0 - 0.05}] [expr {$joint + 0.5}]
+        rect metal1 [expr {[lindex $columns $index] - $narrow / 2.0 + 0.05}] [expr {$joint - 0.5}] \
+            [expr {[lindex $columns $index] + $narrow / 2.0 - 0.05}] [expr {$joint + 0.5}]
     }
 
     # ring and dummies
-    set ringx [expr {[lindex $columns end] - $x + $width / 2.0 + 0.7}]
+    set ringx [expr {[lindex $columns end] - $x + $widthf / 2.0 + 0.7}]
     set ringbottom [expr {$top + $bottom - 0.7}]
     tap_ring [expr {$x - $ringx}] $ringbottom [expr {$x + $ringx}] [expr {$top + 0.6}]
     foreach index {0 5} side {-1 1} {
         set column [lindex $columns $index]
         foreach level [list [expr {$top - 0.6}] [expr {$top - 2 * $feedback + 0.6}]] {
-            rect metal1 [expr {$column - $side * ($width / 2.0 - 0.05)}] [expr {$level - 0.25}] \
+            rect metal1 [expr {$column - $side * ($widthf / 2.0 - 0.05)}] [expr {$level - 0.25}] \
                 [expr {$x + $side * ($ringx + 0.145)}] [expr {$level + 0.25}]
         }
     }
@@ -407,38 +491,50 @@ proc lay::res_row {row x top} {
         track vss $name [expr {$top - 0.6}] 0.4 [expr {$x + $side * $ringx - 0.16}] [expr {$x + $side * $ringx + 0.16}]
     }
 
-    # top heads
-    foreach index {1 2 3 4} net [dict get $nets top] level {1 0 0 1} side [dict get $nets top_sides] {
+    # top heads; rf and r2 carry the stage's currents, so their heads leave
+    # through vias across the contact onto tracks 0.8 um tall
+    foreach index {1 2 3 4} net [dict get $nets top] level {1 0 0 1} side [dict get $nets top_sides] \
+            width [list $widthf $widthu $widthu $widthf] {
         set column [lindex $columns $index]
         set y [expr {$top + 1.35 + 1.2 * $level}]
-        rect metal1 [expr {$column - 0.25}] [expr {$top - 0.6}] [expr {$column + 0.25}] [expr {$y + 0.16}]
-        via_at via1 $column $y
-        track $net $side $y 0.4 [expr {$column - 0.16}] [expr {$column + 0.16}]
+        set half [expr {$width / 2.0 - 0.2}]
+        rect metal1 [expr {$column - $half}] [expr {$top - 0.6}] [expr {$column + $half}] [expr {$y + 0.36}]
+        via_at via1 $column $y [expr {2 * $half}] 0.6
+        track $net $side $y 0.8 [expr {$column - $half - 0.03}] [expr {$column + $half + 0.03}]
     }
 
     # feedback bottoms and load taps
-    set feedbacky [expr {$top - 2 * $feedback + 0.4}]
+    set feedbacky [expr {$top - 2 * $feedback + 0.8}]
     set low [expr {$joint - 0.2 - $headl + 0.35}]
     set high [expr {$joint + 0.2 + $headu - 0.35}]
     set tapy [expr {abs($high - $feedbacky) > abs($low - $feedbacky) ? $high : $low}]
-    if {abs($tapy - $feedbacky) < 0.6} {
+    if {abs($tapy - $feedbacky) < 0.8} {
         error "feedback and load taps collide at [snap $tapy] um"
     }
+    set half [expr {$widthf / 2.0 - 0.2}]
     foreach index {1 4} net [dict get $nets feedback] side {L R} {
-        via_at via1 [lindex $columns $index] $feedbacky
-        track $net $side $feedbacky 0.4 [expr {[lindex $columns $index] - 0.16}] [expr {[lindex $columns $index] + 0.16}]
+        via_at via1 [lindex $columns $index] $feedbacky [expr {2 * $half}] 0.6
+        track $net $side $feedbacky 0.8 [expr {[lindex $columns $index] - $half - 0.03}] \
+            [expr {[lindex $columns $index] + $half + 0.03}]
     }
     foreach index {2 3} net [dict get $nets tap] side {L R} {
         via_at via1 [lindex $columns $index] $tapy
         track $net $side $tapy 0.4 [expr {[lindex $columns $index] - 0.16}] [expr {[lindex $columns $index] + 0.16}]
     }
 
-    # loads to vdd
-    set supply [expr {$joint - 0.2 - 2 * $lower + 0.45}]
-    foreach index {2 3} {
-        via_at via1 [lindex $columns $index] $supply [expr {$width - 0.4}]
+    # loads to vdd, on a track as tall as the contact allows
+    set supply [expr {$joint - 0.2 - 2 * $lower + 1.0}]
+    if {abs($supply - $feedbacky) < 1.1} {
+        error "feedback tap and supply collide at [snap $supply] um"
     }
-    track [dict get $nets supply] LR $supply 0.4 [expr {[lindex $columns 2] - 0.16}] [expr {[lindex $columns 3] + 0.16}]
+    set half [expr {$widthl / 2.0 - 0.2}]
+    foreach index {2 3} {
+        via_at via1 [lindex $columns $index] $supply [expr {2 * $half}] 0.8
+    }
+    set left [expr {[lindex $columns 2] - $half - 0.03}]
+    set right [expr {[lindex $columns 3] + $half + 0.03}]
+    track [dict get $nets supply] LR $supply 1.0 $left $right
+    riser [dict get $nets supply] $supply 1.0 $left $right
 }
 
 # channels
@@ -447,7 +543,7 @@ proc lay::res_row {row x top} {
 # right (R) or both (LR) sides, or at a given x over the rows. lines share
 # slots where their spans allow, nearest first in the order given. vdd and
 # vss get the two outer lines.
-proc lay::route {inner order reach} {
+proc lay::route {inner order reach {widths {}}} {
     variable tracks
     set spans [dict create]
     foreach entry $tracks {
@@ -463,9 +559,11 @@ proc lay::route {inner order reach} {
     }
     set keys [lsort -command [list lay::by_order $order] [dict keys $spans]]
 
+    # slots first, then their places, each slot as wide as its widest line on either side
     set slots [dict create L {} R {}]
     set lines [dict create]
-    set count 0
+    set placed {}
+    set slot_widths {}
     foreach key $keys {
         lassign $key net side
         if {$net in {vdd vss}} {
@@ -474,9 +572,10 @@ proc lay::route {inner order reach} {
         set ys [dict get $spans $key]
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
         if {[string is double -strict $side]} {
-            dict set lines $key [list $side $low $high]
-            rect metal3 [expr {$side - 0.2}] $low [expr {$side + 0.2}] $high
+            dict set lines $key [list $side $low $high $width]
+            rect metal3 [expr {$side - $width / 2.0}] $low [expr {$side + $width / 2.0}] $high
             continue
         }
         set taken [dict get $slots $side]
@@ -495,11 +594,23 @@ proc lay::route {inner order reach} {
             incr slot
         }
         dict lappend slots $side $slot $low $high
-        set count [expr {max($count, $slot + 1)}]
-        set sign [expr {$side eq "L" ? -1 : 1}]
-        set column [expr {$sign * ($inner + 1.2 * $slot)}]
-        dict set lines $key [list $column $low $high]
-        rect metal3 [expr {$column - 0.2}] $low [expr {$column + 0.2}] $high
+        while {[llength $slot_widths] <= $slot} {
+            lappend slot_widths 0.4
+        }
+        lset slot_widths $slot [expr {max([lindex $slot_widths $slot], $width)}]
+        lappend placed $key $slot $low $high $width
+    }
+    set centres {}
+    set edge [expr {$inner - 0.2}]
+    foreach width $slot_widths {
+        lappend centres [expr {$edge + $width / 2.0}]
+        set edge [expr {$edge + $width + 0.8}]
+    }
+    foreach {key slot low high width} $placed {
+        set sign [expr {[lindex $key 1] eq "L" ? -1 : 1}]
+        set column [expr {$sign * [lindex $centres $slot]}]
+        dict set lines $key [list $column $low $high $width]
+        rect metal3 [expr {$column - $width / 2.0}] $low [expr {$column + $width / 2.0}] $high
     }
 
     # supply lines
@@ -509,11 +620,11 @@ proc lay::route {inner order reach} {
     }
     set bottom [expr {[tcl::mathfunc::min {*}$levels] - 3}]
     set top [expr {[tcl::mathfunc::max {*}$levels] + 3}]
-    set outside [expr {$inner + 1.2 * $count}]
+    set outside [expr {$edge + 0.2}]
     foreach net {vdd vss} start [list $outside [expr {$outside + 3.4}]] {
         foreach side {L R} sign {-1 1} {
             set column [expr {$sign * ($start + 1.5)}]
-            dict set lines [list $net $side] [list $column $bottom $top]
+            dict set lines [list $net $side] [list $column $bottom $top 3.0]
             rect metal3 [expr {$column - 1.5}] $bottom [expr {$column + 1.5}] $top
         }
     }
@@ -521,10 +632,10 @@ proc lay::route {inner order reach} {
     # tracks to lines
     foreach entry $tracks {
         lassign $entry net sides y height x1 x2
-        set wide [expr {$net in {vdd vss} ? 2.6 : 0.28}]
         set ends {}
         foreach side [split [string map {LR "L R"} $sides]] {
-            set column [lindex [dict get $lines [list $net $side]] 0]
+            lassign [dict get $lines [list $net $side]] column - - width
+            set wide [expr {$net in {vdd vss} ? 2.6 : max(0.28, $width - 0.12)}]
             lappend ends $column
             via_at via2 $column $y $wide [expr {max(0.28, $height - 0.1)}]
         }
@@ -546,14 +657,88 @@ proc lay::by_order {order one two} {
     return [string compare $one $two]
 }
 
-# supply strap
-proc lay::strap {lines net y} {
-    set left [lindex [dict get $lines [list $net L]] 0]
-    set right [lindex [dict get $lines [list $net R]] 0]
-    rect metal4 [expr {$left - 1.5}] [expr {$y - 1.5}] [expr {$right + 1.5}] [expr {$y + 1.5}]
-    foreach column [list $left $right] {
-        via_at via3 $column $y 2.6 2.6
+# supply straps over the rows, vdd on metal4 and vss on metal5, with stacked
+# vias down to every supply track. metal4 clears the signal lines on metal3,
+# where it would add about 0.08 ff/um2.
+proc lay::straps {lines left right bottom top} {
+    variable risers
+    variable holes {}
+    set signals {}
+    dict for {key line} $lines {
+        lassign $line column low high
+        if {[lindex $key 0] ni {vdd vss} && $column + 0.2 > $left && $column - 0.2 < $right} {
+            lappend signals [list $column $low $high]
+        }
     }
+    rect metal4 $left $bottom $right $top
+    rect metal5 $left $bottom $right $top
+    foreach signal $signals {
+        lassign $signal column low high
+        hole [expr {$column - 0.8}] $low [expr {$column + 0.8}] $high
+    }
+
+    # stacks 3 um wide, spread evenly over each track and clear of the signal lines
+    set stacks {}
+    foreach riser $risers {
+        lassign $riser net y height x1 x2
+        set x1 [expr {max($x1 + 1.5, $left + 2.6)}]
+        set x2 [expr {min($x2 - 1.5, $right - 2.6)}]
+        set tall [expr {max($height - 0.1, 1.18)}]
+        set count [expr {max(1, int(($x2 - $x1) / 5.0) + 1)}]
+        for {set index 0} {$index < $count} {incr index} {
+            set x [expr {$count == 1 ? ($x1 + $x2) / 2.0 : $x1 + $index * ($x2 - $x1) / ($count - 1)}]
+            set clear 1
+            foreach signal $signals {
+                lassign $signal column low high
+                if {abs($x - $column) < 3.2 && $y - $tall / 2.0 - 1.0 < $high && $y + $tall / 2.0 + 1.0 > $low} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                lappend stacks [list $net $x $y $height $tall]
+                if {$net eq "vss"} {
+                    hole [expr {$x - 2.0}] [expr {$y - $tall / 2.0 - 0.5}] [expr {$x + 2.0}] [expr {$y + $tall / 2.0 + 0.5}]
+                }
+            }
+        }
+    }
+    foreach stack $stacks {
+        lassign $stack net x y height tall
+        set low [expr {$y - $height / 2.0 + 0.05}]
+        set high [expr {$y + $height / 2.0 - 0.05}]
+        via via2 [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
+        via via3 [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
+        if {$net eq "vss"} {
+            via via4 [expr {$x - 1.5}] [expr {$y - $tall / 2.0}] [expr {$x + 1.5}] [expr {$y + $tall / 2.0}]
+        }
+    }
+    return [llength $stacks]
+}
+
+proc lay::hole {x1 y1 x2 y2} {
+    variable holes
+    lappend holes [list $x1 $y1 $x2 $y2]
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    erase metal4
+}
+
+# the point nearest (x, y) on the metal4 strap, upwards or downwards
+proc lay::on_strap {x y} {
+    variable holes
+    for {set step 0} {$step < 1000} {incr step} {
+        set at [expr {$y + ($step % 2 ? 1 : -1) * 0.5 * (($step + 1) / 2)}]
+        set free 1
+        foreach hole $holes {
+            lassign $hole x1 y1 x2 y2
+            if {$x > $x1 - 0.3 && $x < $x2 + 0.3 && $at > $y1 - 0.3 && $at < $y2 + 0.3} {
+                set free 0
+            }
+        }
+        if {$free} {
+            return $at
+        }
+    }
+    error "no free metal4 near $x $y"
 }
 
 proc lay::pin {name layer x y} {

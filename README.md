@@ -135,17 +135,44 @@ during the search, which the short (at most 5.0 ohm at ss_hot) takes below
 
 ## Layout
 
-`layout/la_core.tcl` draws la_core in Magic from the kit's device generators,
-reading every size from `spice/ch_stage.spice` and `spice/ls_follower.spice`,
-and draws every wire itself. Each stage is mirrored about its centre line,
-the pairs are interdigitated or cross-coupled between dummies, and the load and
-feedback resistors of both sides stand side by side between dummies.
+`layout/la_core.tcl` draws la_core in Magic from the kit's device generators.
+It follows the chain of `spice/la_core.spice`, takes every size and every
+device's nets from `spice/ch_stage.spice` and `spice/ls_follower.spice` (a
+tail's gate is on vbn or vbl as the netlist has it), and draws every wire
+itself. Each stage is mirrored about its centre line, the pairs are
+interdigitated or cross-coupled between dummies, each tail stands alone
+between dummies, and the load and feedback resistors of both sides stand side
+by side between dummies. The rows that a follower output passes on its way to
+the next input pair (the follower's tails, the stage's tails and sinks and the
+feedback followers) are up to 40 um wide against 30 um for the signal pairs,
+so the tripled second tails add width and not length: the follower outputs are
+195 um long and the stage outputs 50 um.
+
+Power runs along the whole height, vss on a metal5 strap and vdd on a metal4
+strap as wide as the rows, reached from every supply track through stacked
+vias. The metal4 strap clears the signal lines over the rows. Both supply pins
+are at half height, vss on metal5 and vdd on metal4, so the core must be fed
+there. The resistive extraction keeps one place of a port (the first of its
+labels in the GDS) and reaches any other place through the wire, and a rail fed
+at half height drops what a rail fed from both ends would. The tails' lines
+are 1.2 um wide, and the tails and followers have metal1 over every source.
+
+A resistor's l in the netlist is its whole value, heads included. The body is
+drawn short by the two heads of `layout/heads.tcl` (the script stops if that
+leaves less than the kit's minimum length), so the drawn resistor measures its
+netlist value in Magic's resistive extraction. LVS compares the drawn body
+with `build/lvs/ch_stage.spice`, which `tools/as_drawn.tcl` writes from
+`spice/ch_stage.spice`.
+
 `make layout` draws `build/layout/la_core.gds` and runs `signoff run
-signoff/la_core.toml`: DRC in KLayout and Magic, LVS against
-`spice/la_core.spice`, extraction (capacitance only), the core's own gain row
-at four corners, and the planted layout fault
+signoff/la_core.toml`: DRC in KLayout and Magic, LVS, extraction with wire
+resistance (supply rails included), the core's own gain row at the five
+corners of the lock, and the planted layout fault
 (`tests/faults/crossed_second_pair.patch`, second-pair gates from the wrong
-sides), which LVS catches. The core is 57.2 um by 664.3 um (38,000 um2).
+sides), which LVS catches. The whole-circuit testbenches simulate the
+capacitance-only extraction of `layout/extract.toml` with its fingers merged
+(`build/extracted/la_core_merged.spice`). The core is 77.0 um by 649.0 um
+(50,000 um2).
 
 ![la_core](doc/la_core_layout.png)
 
@@ -272,8 +299,9 @@ not met is listed in `signoff/pending` with its reason: the held trim over
 temperature (1.07 mV at worst, 2 of 8 samples over 1 mV, after four recorded
 attempts). `signoff/la_core.toml` ends in `SIGNOFF OPEN` too: DRC is clean,
 LVS matches and the planted layout fault is caught, but the core alone gives
-22.5 dB at fs_cold against its own 25 dB row, because gain moved from the core
-to the driver when the chain was traded for extracted bandwidth. The two
+24.6 dB at fs_cold and 24.8 dB at ss_cold on its resistive extraction against
+its own 25 dB row, because gain moved from the core to the driver when the
+chain was traded for extracted bandwidth. The two
 crossing misses are listed there as well.
 
 Four planted faults are in place, each a patch that signoff applies to a copy:
