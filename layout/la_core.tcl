@@ -212,8 +212,9 @@ set spine_load [lay::snap [lindex $columns 3]]
 
 load la_core
 
-# the chain in the netlist's order. the tails' lines are wider, as each
-# carries about 1 mA that would otherwise take its tail's headroom.
+# the chain in the netlist's order. the lines of the tails and of the feedback
+# followers are wider: each carries a stage's current, which would otherwise
+# take tail headroom or add to rf.
 set order {}
 set signals {}
 set late {}
@@ -227,7 +228,7 @@ foreach {tag cell nets} $chain {
             lappend order {*}[lmap local {xp xn} {net $local}]
             lappend signals {*}[lmap local {outp outn} {net $local}]
             lappend late {*}[lmap local {tp tn fp fn s1 s2} {net $local}]
-            foreach local {s1 s2} {
+            foreach local {s1 s2 fp fn} {
                 dict set widths [net $local] 1.2
             }
         }

@@ -665,16 +665,16 @@ proc lay::straps {lines left right bottom top} {
     variable holes {}
     set signals {}
     dict for {key line} $lines {
-        lassign $line column low high
-        if {[lindex $key 0] ni {vdd vss} && $column + 0.2 > $left && $column - 0.2 < $right} {
-            lappend signals [list $column $low $high]
+        lassign $line column low high width
+        if {[lindex $key 0] ni {vdd vss} && $column + $width / 2.0 > $left && $column - $width / 2.0 < $right} {
+            lappend signals [list $column $low $high $width]
         }
     }
     rect metal4 $left $bottom $right $top
     rect metal5 $left $bottom $right $top
     foreach signal $signals {
-        lassign $signal column low high
-        hole [expr {$column - 0.8}] $low [expr {$column + 0.8}] $high
+        lassign $signal column low high width
+        hole [expr {$column - $width / 2.0 - 0.6}] $low [expr {$column + $width / 2.0 + 0.6}] $high
     }
 
     # stacks 3 um wide, spread evenly over each track and clear of the signal lines
@@ -689,8 +689,8 @@ proc lay::straps {lines left right bottom top} {
             set x [expr {$count == 1 ? ($x1 + $x2) / 2.0 : $x1 + $index * ($x2 - $x1) / ($count - 1)}]
             set clear 1
             foreach signal $signals {
-                lassign $signal column low high
-                if {abs($x - $column) < 3.2 && $y - $tall / 2.0 - 1.0 < $high && $y + $tall / 2.0 + 1.0 > $low} {
+                lassign $signal column low high width
+                if {abs($x - $column) < 3.0 + $width / 2.0 && $y - $tall / 2.0 - 1.0 < $high && $y + $tall / 2.0 + 1.0 > $low} {
                     set clear 0
                 }
             }

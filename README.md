@@ -154,8 +154,9 @@ vias. The metal4 strap clears the signal lines over the rows. Both supply pins
 are at half height, vss on metal5 and vdd on metal4, so the core must be fed
 there. The resistive extraction keeps one place of a port (the first of its
 labels in the GDS) and reaches any other place through the wire, and a rail fed
-at half height drops what a rail fed from both ends would. The tails' lines
-are 1.2 um wide, and the tails and followers have metal1 over every source.
+at half height drops what a rail fed from both ends would. The lines of the
+tails and of the feedback followers are 1.2 um wide, and the tails and
+followers have metal1 over every source.
 
 A resistor's l in the netlist is its whole value, heads included. The body is
 drawn short by the two heads of `layout/heads.tcl` (the script stops if that
@@ -171,8 +172,8 @@ corners of the lock, and the planted layout fault
 (`tests/faults/crossed_second_pair.patch`, second-pair gates from the wrong
 sides), which LVS catches. The whole-circuit testbenches simulate the
 capacitance-only extraction of `layout/extract.toml` with its fingers merged
-(`build/extracted/la_core_merged.spice`). The core is 77.0 um by 649.0 um
-(50,000 um2).
+(`build/extracted/la_core_merged.spice`). The core is 78.6 um by 649.0 um
+(51,000 um2).
 
 ![la_core](doc/la_core_layout.png)
 
@@ -299,7 +300,7 @@ not met is listed in `signoff/pending` with its reason: the held trim over
 temperature (1.07 mV at worst, 2 of 8 samples over 1 mV, after four recorded
 attempts). `signoff/la_core.toml` ends in `SIGNOFF OPEN` too: DRC is clean,
 LVS matches and the planted layout fault is caught, but the core alone gives
-24.6 dB at fs_cold and 24.8 dB at ss_cold on its resistive extraction against
+24.3 dB at fs_cold and 24.6 dB at ss_cold on its resistive extraction against
 its own 25 dB row, because gain moved from the core to the driver when the
 chain was traded for extracted bandwidth. The two
 crossing misses are listed there as well.
