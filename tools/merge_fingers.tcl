@@ -6,7 +6,8 @@
 # count and the junctions averaged over them. The kit computes a device's
 # corner shift of threshold from its instance width and its mismatch from
 # l w mult, so this form simulates as the fingers do, where w=80 nf=16 would
-# not. Each res_generic_po gets its heads back (layout/heads.tcl), because the
+# not. Each res_generic_po gets its heads back as a fixed resistor at each end
+# (layout/heads.tcl), as Magic's resistive extraction has them, because the
 # capacitance-only extraction gives the body alone. Inner nets that Magic
 # names instance_net are named instance.net as in the schematic's hierarchy,
 # so one probe serves both views. Capacitors are kept as Magic wrote them.
@@ -91,9 +92,14 @@ proc merge {lines instances {keep 0}} {
             lassign $words name one two
             set params [parameters $name [lrange $words 4 end] {w l}]
             set width [dict get $params w]
-            set length [expr {[dict get $params l] + [heads::length $width]}]
-            lappend output [list line [format "%s %s %s %s w=%.6g l=%.6g" $name \
-                [rename $one $instances] [rename $two $instances] $model $width $length]]
+            set head [heads::ohms $width]
+            set inner [string tolower $name]
+            lappend output [list line [format "%s %s_head1 %s_head2 %s w=%.6g l=%.6g" $name \
+                $inner $inner $model $width [dict get $params l]]]
+            lappend output [list line [format "Rhead_%s_1 %s %s_head1 %.6g" $inner \
+                [rename $one $instances] $inner $head]]
+            lappend output [list line [format "Rhead_%s_2 %s_head2 %s %.6g" $inner \
+                $inner [rename $two $instances] $head]]
             continue
         }
         if {![regexp {^sky130_fd_pr__[np]fet_} $model] || [lindex $words 5] ne $model} {
