@@ -110,7 +110,12 @@ proc lay::via {type x1 y1 x2 y2} {
     rect $type $x1 $y1 $x2 $y2
 }
 
+# the centre goes on the grid first. centred half a step off it, the two
+# edges of a least-size via can round towards each other, and magic writes
+# no cut for a via 5 nm under its least size
 proc lay::via_at {type x y {width 0} {height 0}} {
+    set x [snap $x]
+    set y [snap $y]
     set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
     set hw [expr {max($width, $least) / 2.0}]
     set hh [expr {max($height, $least) / 2.0}]
