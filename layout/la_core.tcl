@@ -134,22 +134,37 @@ proc stack_res {row} {
     stack_row res $row
 }
 
+# two rows side by side, centred at -x and x
+proc stack_beside {left right x} {
+    global cursor widest
+    lassign [lay::fet_row_extent $left] half below above
+    lassign [lay::fet_row_extent $right] other lower upper
+    set below [expr {max($below, $lower)}]
+    set y [expr {$cursor + $below}]
+    lay::fet_row $left [expr {-$x}] $y
+    lay::fet_row $right $x $y
+    set cursor [expr {$y + max($above, $upper) + 0.6}]
+    set widest [expr {max($widest, $x + max($half, $other))}]
+}
+
 # the rows that a follower output passes on its way to the next input pair run
 # wider than the signal pairs, so that the tails' area goes into width and not
 # into that output's length
 set wide_span 40.0
 
 # ch_stage from the bottom: tails, sinks, followers, resistors, input pair,
-# second pair. xp/xn and the output stay short; the nets that run far
-# (tails, follower outputs, taps, inputs) are low impedance.
+# second pair, cascodes. xp/xn, cp/cn and the output stay short; the nets
+# that run far (tails, follower outputs, taps, inputs) are low impedance.
 proc draw_stage {} {
     global devices spine_feedback spine_load wide_span
     set xl -$spine_feedback
     set ol -$spine_load
     lassign [terminals xm1] xp inp s1
     lassign [terminals xm2] xn inn
-    lassign [terminals xm3] outp - s2
-    lassign [terminals xm4] outn
+    lassign [terminals xm3] dp - s2
+    lassign [terminals xm4] dn
+    lassign [terminals xm3c] outp gate_p cp
+    lassign [terminals xm4c] outn gate_n cn
     lassign [terminals xm5] supply tp fp
     lassign [terminals xm6] - tn fn
     foreach tail {xm1t xm3t} {
@@ -179,9 +194,25 @@ proc draw_stage {} {
             b [list $xn $spine_feedback] gate_a [list $inp L] gate_b [list $inn R]]] {
         stack_fet $row
     }
-    foreach row [pair_rows $devices xm3 xm4 1 1 [dict create common [list $s2 LR] a [list $outp $ol] \
-            b [list $outn $spine_load] gate_a [list $xp $xl] gate_b [list $xn $spine_feedback]]] {
+
+    # cascodes, a row each as their sources differ, side by side on the load
+    # spines. cp and cn rise from the pair drains over the rows' outer halves.
+    pair_sizes $devices xm3c xm4c
+    set sized [single_rows $devices xm3c 1 [dict create common {- L} a {- L} gate_a {- L}] 30.0]
+    set half [lindex [lay::fet_row_extent [lindex $sized 0]] 0]
+    set centre [lay::snap [expr {max($spine_load, $half + 0.5)}]]
+    set rise [lay::snap [expr {$centre + $half / 2.0}]]
+    set left [single_rows $devices xm3c 1 [dict create common [list $cp -$rise] a [list $outp $ol] \
+        gate_a [list $gate_p L]] 30.0]
+    set right [single_rows $devices xm4c 1 [dict create common [list $cn $rise] a [list $outn $spine_load] \
+        gate_a [list $gate_n R]] 30.0]
+
+    foreach row [pair_rows $devices xm3 xm4 1 1 [dict create common [list $s2 LR] a [list $dp -$rise] \
+            b [list $dn $rise] gate_a [list $xp $xl] gate_b [list $xn $spine_feedback]]] {
         stack_fet $row
+    }
+    foreach one $left two $right {
+        stack_beside $one $two $centre
     }
 }
 
@@ -230,6 +261,9 @@ foreach {tag cell nets} $chain {
             lappend late {*}[lmap local {tp tn fp fn s1 s2} {net $local}]
             foreach local {s1 s2 fp fn} {
                 dict set widths [net $local] 1.2
+            }
+            foreach local {cp cn} {
+                dict set widths [net $local] 0.8
             }
         }
         ls_follower {

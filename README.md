@@ -148,11 +148,16 @@ tail's gate is on vbn or vbl as the netlist has it), and draws every wire
 itself. Each stage is mirrored about its centre line, the pairs are
 interdigitated or cross-coupled between dummies, each tail stands alone
 between dummies, and the load and feedback resistors of both sides stand side
-by side between dummies. The rows that a follower output passes on its way to
-the next input pair (the follower's tails, the stage's tails and sinks and the
-feedback followers) are up to 40 um wide against 30 um for the signal pairs,
-so the tripled second tails add width and not length: the follower outputs are
-195 um long and the stage outputs 50 um.
+by side between dummies. The cascodes of the second pair have sources of their
+own (cp and cn), so they cannot share a diffusion: each stands in a row of its
+own between dummies, and the two rows stand side by side on the load spines
+just above the second pair. cp and cn rise 10 to 13 um from the pair drains,
+and the stage output passes over its cascode's drains on its way to the
+follower. The rows that a follower output passes on its way to the next input
+pair (the follower's tails, the stage's tails and sinks and the feedback
+followers) are up to 40 um wide against 30 um for the signal pairs, so the
+tripled second tails add width and not length: the follower outputs are
+213 to 215 um long and the stage outputs 57 to 59 um.
 
 Power runs along the whole height, vss on a metal5 strap and vdd on a metal4
 strap as wide as the rows, reached from every supply track through stacked
@@ -178,8 +183,24 @@ corners of the lock, and the planted layout fault
 (`tests/faults/crossed_second_pair.patch`, second-pair gates from the wrong
 sides), which LVS catches. The whole-circuit testbenches simulate the
 capacitance-only extraction of `layout/extract.toml` with its fingers merged
-(`build/extracted/la_core_merged.spice`). The core is 78.6 um by 649.0 um
-(51,000 um2).
+(`build/extracted/la_core_merged.spice`). The core is 83.4 um by 730.3 um
+(60,900 um2).
+
+Magic's resistive extraction turns each resistor head into wire resistance,
+which does not move with the resistor corner, while the merged netlist carries
+the heads back as poly. The heads are about 37 of the 60 ohm of R1, so the
+core gain on the resistive extraction reads above the merged netlist's at the
+low-resistor corners and below it at the high ones:
+
+| Netlist | tt | ss_cold | ss_hot | ff_cold | fs_cold |
+|---|---|---|---|---|---|
+| resistive extraction (core_gain row), dB | 34.6 | 30.1 | 35.3 | 34.4 | 29.1 |
+| capacitance-only, merged, dB | 34.3 | 30.6 | 36.9 | 32.3 | 27.0 |
+| schematic, dB | 34.3 | 31.1 | 37.2 | 31.9 | 27.7 |
+
+The wiring of the resistive extraction takes 0.8 to 2.7% from every tail and
+sink current against the capacitance-only extraction with fixed heads, most of
+it in the vss rail (2.2% at most for a stage tail, at fs_cold).
 
 ![la_core](doc/la_core_layout.png)
 
@@ -304,12 +325,10 @@ with the chain's at every corner, the search logic passes its testbench and
 reset test, and its routed block has positive slack and no violation. What is
 not met is listed in `signoff/pending` with its reason: the held trim over
 temperature (1.07 mV at worst, 2 of 8 samples over 1 mV, after four recorded
-attempts). `signoff/la_core.toml` ends in `SIGNOFF OPEN` too: DRC is clean,
-LVS matches and the planted layout fault is caught, but the core alone gives
-24.3 dB at fs_cold and 24.6 dB at ss_cold on its resistive extraction against
-its own 25 dB row, because gain moved from the core to the driver when the
-chain was traded for extracted bandwidth. The two
-crossing misses are listed there as well.
+attempts). The two crossing misses are listed there as well.
+`signoff/la_core.toml` ends in `SIGNOFF PASS`: DRC is clean in both decks,
+LVS matches, the planted layout fault is caught, and the core alone gives
+29.1 dB at fs_cold on its resistive extraction against its own 25 dB row.
 
 Four planted faults are in place, each a patch that signoff applies to a copy:
 
