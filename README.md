@@ -148,10 +148,9 @@ tail's gate is on vbn or vbl as the netlist has it), and draws every wire
 itself. Each stage is mirrored about its centre line, the pairs are
 interdigitated or cross-coupled between dummies, each tail stands alone
 between dummies, and the load and feedback resistors of both sides stand side
-by side between dummies. The cascodes of the second pair have sources of their
-own (cp and cn), so they cannot share a diffusion: each stands in a row of its
-own between dummies, and the two rows stand side by side on the load spines
-just above the second pair. cp and cn rise 10 to 13 um from the pair drains,
+by side between dummies. Because the cascodes of the second pair have sources
+of their own (cp and cn), each stands in a row of its own between dummies, and
+the two rows stand side by side on the load spines just above the second pair. cp and cn rise 10 to 13 um from the pair drains,
 and the stage output passes over its cascode's drains on its way to the
 follower. The rows that a follower output passes on its way to the next input
 pair (the follower's tails, the stage's tails and sinks and the feedback
