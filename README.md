@@ -146,17 +146,17 @@ It follows the chain of `spice/la_core.spice`, takes every size and every
 device's nets from `spice/ch_stage.spice` and `spice/ls_follower.spice` (a
 tail's gate is on vbn or vbl as the netlist has it), and draws every wire
 itself. Each stage is mirrored about its centre line, the pairs are
-interdigitated or cross-coupled between dummies, each tail stands alone
-between dummies, and the load and feedback resistors of both sides stand side
-by side between dummies. Because the cascodes of the second pair have sources
-of their own (cp and cn), each stands in a row of its own between dummies, and
-the two rows stand side by side on the load spines just above the second pair. cp and cn rise 10 to 13 um from the pair drains,
-and the stage output passes over its cascode's drains on its way to the
-follower. The rows that a follower output passes on its way to the next input
-pair (the follower's tails, the stage's tails and sinks and the feedback
-followers) are up to 40 um wide against 30 um for the signal pairs, so the
-tripled second tails add width and not length: the follower outputs are
-213 to 215 um long and the stage outputs 57 to 59 um.
+interdigitated or cross-coupled between dummies, each tail stands alone between
+dummies, and the load and feedback resistors of both sides stand side by side
+between dummies. Because the cascodes of the second pair have sources of their
+own (cp and cn), each stands in a row of its own between dummies, and the two
+rows stand side by side on the load spines just above the second pair. cp and
+cn rise 10 to 13 um from the pair drains, and the stage output passes over its
+cascode's drains on its way to the follower. The rows that a follower output
+passes on its way to the next input pair (the follower's tails, the stage's
+tails and sinks and the feedback followers) are up to 40 um wide against 30 um
+for the signal pairs, so the tripled second tails add width and not length: the
+follower outputs are 213 to 215 um long and the stage outputs 57 to 59 um.
 
 Power runs along the whole height, vss on a metal5 strap and vdd on a metal4
 strap as wide as the rows, reached from every supply track through stacked
