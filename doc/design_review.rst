@@ -5,9 +5,11 @@ The plan of raklim was reviewed before any circuit was drawn. Each finding below
 is a case worked through the plan that fails, with its severity, the fix taken
 into the design (or the reason for none) and the test or run that covers it.
 Findings 1 to 9 come from the review of the plan, findings 10 to 15 were met
-while the first cut was simulated, and findings 16 to 27 come from a second
+while the first cut was simulated, and findings 16 to 30 come from a second
 review of the plan and of the first cut, in which the suspect cases were
-simulated, and from the work that followed it.
+simulated, and from the work that followed it. Findings 31 to 41 come from the
+review of the drawn core, of the plan as changed after it, and of a resistive
+extraction of the core.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +288,118 @@ simulated, and from the work that followed it.
        chain's bandwidth, and a section that misses its block by more than 2%
        there stops the model testbench.
      - model_bw row at every corner, tests/model.test
+
+   * - 31
+     - The finger merge wrote each device as w=80 nf=16. The kit computes its
+       corner shift of threshold from the instance width, so the merged core
+       took the schematic's shift instead of that of its 5 um fingers: at
+       fs_cold it gave 31.2 dB and 311 mVppd where Magic's own netlist gave
+       30.69 dB and 295.5 mVppd, under the 300 mVppd row.
+     - serious
+     - Each merged device is one finger with m and mult equal to the finger
+       count, junctions averaged. The gain margin of finding 32 covers the
+       swing.
+     - ``make merge-check`` (ac and eye at ss_cold and fs_cold on both
+       netlists, recorded in the datasheet); every row on the merged netlist
+   * - 32
+     - At fs_cold the chain did not limit at 10 mVppd: the core gave about
+       +-65 mV, the driver stayed linear and the swing was gain times input,
+       with no margin on the faithful netlist. la_core alone gave 22.5 dB
+       there against its own 25 dB row.
+     - serious
+     - The stages were resized (cascoded second pair, every stage tail at a
+       third of the density, dense follower sinks, resistors drawn wide) for
+       about 35 dB at fs_cold. Rows of the design's own hold 33 dB, 1.65 GHz
+       and 330 mVppd at every corner.
+     - core_gain row of la_core on its resistive extraction; gain_margin,
+       bandwidth_margin and swing_margin rows at every corner; an 8-sample
+       whole-circuit run at fs_cold, recorded
+   * - 33
+     - vdd and vss reached the core through two 3 um metal3 lines with their
+       pins at the stage-1 end, while every tail mirrors a diode outside the
+       core. With the rails' resistance alone the tails of stages 2 and 3 fell
+       15 to 24% and the core's gain 3.6 to 4.7 dB.
+     - serious
+     - Straps of 40.6 um on metal5 (vss) and metal4 (vdd) along the whole
+       height, pinned at half height, because signoff's resistive extraction
+       keeps one label of a connected net, so pins at both ends would be
+       extracted as a rail fed from one end.
+     - core_gain row on the resistive extraction (``signoff/la_core.toml``,
+       parasitics rc, every corner); a recorded comparison of every tail
+       current on both extractions at tt and fs_cold
+   * - 34
+     - At ss and fs, 1.71 V, 105 C with low resistors, the second tails and
+       the driver tail kept 24 to 27 mV over Vdsat, and at 1.5 to 2 times the
+       width they would keep only 38 to 50 mV, because 2kT/q adds to Vdsat
+       hot.
+     - moderate
+     - Every stage tail runs at a third of the density from its own diode
+       (vbl), and the driver tail from a diode of its own (vbd).
+     - tail_margin row at every corner; the crossings
+   * - 35
+     - The 32 cells of bit 5 ran in triode at fs_cold, because the switch gate
+       at 0 V held the cells' drains one switch Vsg below vdd, so the step
+       from code 31 to 32 was 13% short.
+     - moderate
+     - See the trim DAC's size comments and the design notes.
+     - dac_cell_margin row at every corner and crossing (dac testbench); every
+       step at most 0.6 mV
+   * - 36
+     - The held trim missed 1 mV on 2 of 8 samples. The drift is the offset's
+       own: the stage-1 Rf and R2 mismatch reaches the input as its ratio times
+       Id/gm of the input pair, which rises 1.44 times from -20 C to 105 C. A
+       narrow res_high_po would not help, because its contact heads make up
+       most of these values and carry a mismatch of their own.
+     - serious
+     - Rf is res_generic_po at 6 um and R2 at 4 um, three and two times the
+       old width at the same value.
+     - trim_held row, 8 samples at ss_cold (hold testbench); the gdv rows
+   * - 37
+     - The comparator testbench drove the driver from ideal sources at an idle
+       core's rest level, an ideal element between two blocks of the IP.
+     - moderate
+     - The testbench drives the whole raklim from its pins through 50 ohm.
+     - cmp_offset row, 20 samples at tt
+   * - 38
+     - At ff with high resistors the trim range was 14.39 to 14.99 mV against
+       15.2 mV, because the step spreads by 1.22 over corners and crossings.
+     - moderate
+     - itrim is centred between the smallest and the largest step.
+     - dac_range row at every corner; the crossings
+   * - 39
+     - The core's configuration judged four corners (no ss_cold), and the ac
+       testbench could not run on the schematic, because its probes used the
+       extracted names.
+     - minor
+     - ``signoff/la_core.toml`` has every corner of the lock. The merged netlist
+       names inner nets as the schematic does, and the ac testbench takes a
+       flat_names parameter for signoff's own extraction.
+     - la_core configuration; the ac testbench on the schematic, the merged
+       netlist and the resistive extraction
+   * - 40
+     - Every res_generic_po end carries its poly head and contacts (about
+       80 ohm at w = 2 um), which the kit's model and the capacitance-only
+       extraction leave out, so r1 drawn as 105 ohm was about 265 ohm and the
+       core gave 40.5 dB at tt on the resistive extraction against 28.8 dB.
+     - serious
+     - Each body is drawn shorter by its two heads (``layout/heads.tcl``,
+       measured in Magic's resistive extraction), LVS compares the bodies as
+       drawn (``tools/as_drawn.tcl``), and the merged netlist puts the heads
+       back as fixed resistors, as the resistive extraction has them. The
+       resistors are 4 to 8 um wide, so the heads are smaller against the
+       bodies.
+     - core_gain row on the resistive extraction; ``make resistive-check``
+       (the whole chain on the resistive extraction against the merged
+       netlist at tt and fs_cold, recorded)
+   * - 41
+     - The whole chain on that resistive extraction peaked by 1.3 to 1.4 dB
+       near 1 GHz and its group delay varied by 99 to 146 ps, because R1 at
+       2.5 times its value gave the follower loops gain, which the
+       schematic's stab testbench could not see.
+     - serious
+     - As finding 40. The stab testbench opens the loops in copies of the
+       schematic, whose values are the drawn values, bodies and heads.
+     - gdv and stability rows at every corner; ``make resistive-check``
 
 Untrimmed offset over 50 samples
 --------------------------------
