@@ -2,7 +2,7 @@ raklim trim dac step referred to the input pins
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
-.param vdd=1.8 vtt=1.0 trim_code=32
+.param vdd=1.8 vtt=1.0 trim_code=32 searching=0
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ vc2 code2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vc1 code1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 vc0 code0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vclk cmp_clk 0 0
-vshort short 0 0
+vshort short 0 {vdd * searching}
 
 xdut vdd 0 vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec raklim
 cload outp outn 100f
@@ -75,5 +75,75 @@ else
   let step_mv = step_min_mv
 end
 print step_mv step_max_mv step_min_mv span_mv range_mv
+
+* vsd over vdsat of every trim cell and of the switches that are on, at both ends of the code
+* range, on both sides of the bit-5 change, and at code 32 with the search unit steered to outn
+* A device that cannot be read leaves its sentinel, which fails the figure.
+compose codes values 0 31 32 63 32
+compose searches values 0 0 0 0 1
+let cell_margin = 1
+let switch_margin = 1
+let case = 0
+while case < 5
+  let code = codes[case]
+  let searching = searches[case]
+  set code_v = "$&code"
+  set searching_v = "$&searching"
+  alterparam trim_code = $code_v
+  alterparam searching = $searching_v
+  reset
+  op
+  set point = $curplot
+  let cells = 1
+  let switches = 1
+  foreach bit 0 1 2 3 4 5
+    let units = 2 ^ $bit
+    let unit = 0
+    while unit < units
+      set device = xmc{$bit}_$&unit
+      let vds = -1
+      let vdsat = 1
+      let vds = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vds]
+      let vdsat = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+      let cells = min(cells, vds - vdsat)
+      let unit = unit + 1
+    end
+    if floor($code_v / units) - 2 * floor($code_v / (2 * units)) > 0.5
+      set device = xmsp$bit
+    else
+      set device = xmsn$bit
+    end
+    let vds = -1
+    let vdsat = 1
+    let vds = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vds]
+    let vdsat = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+    let switches = min(switches, vds - vdsat)
+  end
+  let vds = -1
+  let vdsat = 1
+  let vds = @m.xdut.xdac.xmcs.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xdac.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
+  let cells = min(cells, vds - vdsat)
+  if $searching_v > 0.5
+    set device = xmss
+  else
+    set device = xmsd
+  end
+  let vds = -1
+  let vdsat = 1
+  let vds = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  let switches = min(switches, vds - vdsat)
+  set cells_v = "$&cells"
+  set switches_v = "$&switches"
+  setplot $results
+  destroy $point
+  let cell_margin = min(cell_margin, $cells_v)
+  let switch_margin = min(switch_margin, $switches_v)
+  let case = case + 1
+end
+let cell_margin_mv = 1000 * cell_margin
+let switch_margin_mv = 1000 * switch_margin
+print cell_margin_mv switch_margin_mv
 .endc
 .end

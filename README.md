@@ -118,6 +118,12 @@ reset, at a density low enough that the tail Vdsat is about 80 mV at tt. The
 trim cells mirror a PMOS diode fed by itrim, so the step (2 Iu / gm1) follows
 the ratio of two voltages over the same resistor type. itrim is a quarter PTAT
 because gm1 of the moderately inverted input pair falls more slowly than 1/T.
+The trim cells are 4/4 devices, whose Vdsat is about 0.22 V at tt. Their
+switches are driven between vdd and a low level that trim_dac makes for itself,
+one switch Vsg below a resistor drop under vdd, so every cell drain sits about
+0.4 V below vdd at tt and the switches keep the rest of the headroom to the
+stage-1 drains. Both stay saturated at every corner and crossing, and the dac
+testbench prints the smallest margin of each.
 
 The search logic `rtl/raklim_cal.sv` holds the code at 32 in reset, then sets
 each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
@@ -243,7 +249,7 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 | stab | phase_margin_deg and loop_peak_db, worst of the three stages opened at both follower gates, by voltage and current injection; 180 degrees when the loop gain stays under 0 dB |
 | noise | vn_uvrms referred to the pins, integrated to 2 GHz, an estimate from .noise |
 | eye | swing_mvppd, eye_pct and bit_errors of PRBS7 at 10 mVppd, bit_ps 500 by default |
-| dac | step_mv, the signed largest step between adjacent codes referred to the pins, and range_mv, from code 32 to the nearer end |
+| dac | step_mv, the signed largest step between adjacent codes referred to the pins, range_mv, from code 32 to the nearer end, cell_margin_mv (smallest Vsd over Vdsat of every trim cell) and switch_margin_mv (the same for the switches that are on), both at codes 0, 31, 32 and 63 and at code 32 while searching |
 | cmp | offset_mv of one comparator sample, behind the real sense path at its common mode |
 | cal | offset_untrimmed_mv, final_code, offset_residual_mv, bit_errors and idd_ma of the whole circuit with the logic through d_cosim, far end at +2 mV during the search |
 | trim | offset_residual_mv and final_code of a trim alone, far end at -2 mV, reset released 200 ns after the biases |
