@@ -8,13 +8,13 @@
 * vdd, so every cell drain sits about that drop below vdd and the switches keep the rest of the
 * headroom to the stage-1 drains.
 xmlc lowref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one dac unit
-xmld lowref lowref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long, so the four copies in xmls follow it closely
-xmls_0 low lowref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four units through xrlow, to keep the resistor short
-xmls_1 low lowref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmls_2 low lowref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmls_3 low lowref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmld lowref lowref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; long, so the four copies in xmls follow it closely, and wide, so they stay saturated with low at 0.15 V
+xmls_0 low lowref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; four units through xrlow, to keep the resistor short
+xmls_1 low lowref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmls_2 low lowref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmls_3 low lowref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmlr low low lowtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74   ; four switch fingers at the switches' own density, so low is one switch vsg below lowtop
-xrlow vdd lowtop vss sky130_fd_pr__res_high_po w=1 l=150   ; 0.43 V at tt, res_high_po as for itrim so that the drop follows a resistor ratio
+xrlow vdd lowtop vss sky130_fd_pr__res_high_po w=1 l=145   ; 0.41 V at tt, res_high_po as for itrim so that the drop follows a resistor ratio
 
 * bit 5, 32 units
 xmc5_0 c5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4/4 as the la_bias diode units, a quarter of the density of 1/4 for half the vdsat, 16 um2 for matching
