@@ -8,8 +8,8 @@ xm1t s1 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.
 
 * feedback resistors
 * Lengths include the drawn heads, so the layout draws each body shorter by them.
-xrfp fp xp sky130_fd_pr__res_generic_po w=6 l=31.62   ; rf 254 ohm, 6 um wide because its mismatch sets the offset drift that the held trim must follow
-xrfn fn xn sky130_fd_pr__res_generic_po w=6 l=31.62
+xrfp fp xp sky130_fd_pr__res_generic_po w=8 l=42.16   ; rf 254 ohm, 8 um wide because its mismatch sets the offset drift that the held trim must follow
+xrfn fn xn sky130_fd_pr__res_generic_po w=8 l=42.16
 
 * second pair, cascoded
 xm3 cp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22   ; wide enough to win back the headroom that rf and the cascode take
