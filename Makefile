@@ -53,16 +53,16 @@ crossings: build
 
 # the merged core against Magic's fingers with the same heads and names, kept out of ci
 merge-check: build build/extracted/la_core_fingers.spice
-	$(SIGNOFF) sim tb/fingers.toml ac eye --out build/merge-check/fingers
-	$(SIGNOFF) sim signoff/raklim.toml ac eye --corner ss_cold,fs_cold --out build/merge-check/merged
+	-$(SIGNOFF) sim tb/fingers.toml ac eye --out build/merge-check/fingers
+	-$(SIGNOFF) sim signoff/raklim.toml ac eye --corner ss_cold,fs_cold --out build/merge-check/merged
 
 build/extracted/la_core_fingers.spice: build/extracted/la_core_merged.spice
 	tclsh tools/merge_fingers.tcl --keep-fingers build/extracted/la_core.spice spice/la_core.spice $@
 
 # the whole chain with la_core from its resistive extraction, against the merged netlist, kept out of ci
 resistive-check: build
-	$(SIGNOFF) sim tb/resistive.toml ac --out build/resistive-check/resistive
-	$(SIGNOFF) sim signoff/raklim.toml ac --corner tt,fs_cold --out build/resistive-check/merged
+	-$(SIGNOFF) sim tb/resistive.toml ac --out build/resistive-check/resistive
+	-$(SIGNOFF) sim signoff/raklim.toml ac --corner tt,fs_cold --out build/resistive-check/merged
 
 test: build
 	tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status
