@@ -365,3 +365,102 @@ find a valid modelname", because ngspice looks up the model bins of such
 widths only in hsa mode. The solver runs ngspice with ``-D ngbehavior=hsa``,
 as the signoff runs do.
 
+One place for a port in the resistive extraction
+------------------------------------------------
+
+The supply straps of la_core were planned with pins at both ends. A test cell
+with an nfet on a 200 um metal1 strip, labelled vss at both ends, showed that
+signoff's resistive extraction keeps one label of each connected net: it
+writes the first label of a net into the GDS that extresist reads, so
+``port makeall`` makes one port node there and the other end is reached
+through the strip. Pins at both ends would have been extracted as a rail fed
+from one end. The vss and vdd pins of la_core are at half height on straps of
+40.6 um (vss on metal5, about 0.46 ohm end to end, vdd on metal4), which the
+extraction represents as drawn.
+
+LVS of resistors drawn short by their heads
+-------------------------------------------
+
+With each body drawn as its netlist length less the heads, LVS failed on every
+resistor (rf L=22.58 in the schematic against 16.3 in the layout), because
+signoff compares a resistor's length within 1%. LVS now compares the layout
+with ``build/lvs/ch_stage.spice``, which ``tools/as_drawn.tcl`` writes from
+``spice/ch_stage.spice`` with each res_generic_po shortened by its heads. The
+same check holds the merged netlist to that copy, so the merge puts the heads
+back as plain resistors beside the body, which that check passes and LVS would
+not (a plain resistor in the schematic is an element LVS cannot match). A
+consequence is that ``signoff sim --schematic`` on a configuration that holds
+the drawn core simulates the bodies without their heads.
+
+Head resistance of the generator's contacts
+-------------------------------------------
+
+With bodies shortened by the first head table, a drawn r1 at w=8 measured
+94.6 ohm in the resistive extraction against 101.9 ohm in the netlist. A second
+measurement gave 78.56, 37.88, 24.99 and 18.64 ohm an end at w = 2, 4, 6 and
+8 um, about 0.47 ohm per um of width below the first, whether the contact row
+is reached at one point or across its width. With that table the drawn rf, r2
+and r1 came within 0.25% of their netlist values, vias to metal2 included.
+
+Tail current lost in the resistive extraction
+---------------------------------------------
+
+The first resistive extraction of the new core took up to 2.9% off a stage-1
+tail at tt and 3 to 4% off the stage-2 and stage-3 first tails at fs_cold. The
+straps were not the main cause: vss rose by at most 1.3 mV at a tail's
+sources. The tails had metal1 only under their tracks, so each source and
+drain reached metal through 10 um of local interconnect, and the tail and
+feedback lines and the current-carrying tracks took a further 10 to 17 mV of
+tail headroom. The tails now have metal1 over every source and drain, the
+followers over their sources, the tail and feedback lines are 1.2 um wide and
+the current-carrying tracks 0.8 um with two vias per column. Every tail and
+sink current now lies within 2.7% of the capacitance-only extraction with the
+heads as fixed resistors (2.2% at most for a stage tail, at fs_cold).
+
+Run time of the resistive core bench
+------------------------------------
+
+The resistive extraction of the core holds about 105,000 resistors, most of
+them on vss. Its core bench took 11 minutes a corner with ngspice's default
+solver and under a minute with KLU (``options = "klu"``), with the same
+printed digits. The bench runs no ``.noise``, which KLU would break.
+
+Tap vias lost in stage 1
+------------------------
+
+Once the cascodes were drawn, LVS found the feedback-follower gates and the
+r1 and r2 joints of stage 1 on nets of their own, while stages 2 and 3
+matched. The tap via was centred half a grid step off the 5 nm grid, and the
+edges of its 0.26 um cut rounded towards each other to 0.255 um, under the
+least cut, so Magic wrote no cut. ``lay::via_at`` now puts every via's centre
+on the grid first.
+
+Bandwidth of the drawn core
+---------------------------
+
+On the schematic the resized chain reached 1.96 GHz at ss_cold. Extracted, it
+gave 1.53 GHz at ss_cold and ss_hot, 22% less, against about 15% for the first
+drawing: the wide resistors add poly at xp and at the stage outputs, and each
+follower output runs 213 um past the next stage's tails with 113 fF of wiring
+a side. Each stage reaches about 2.7 GHz, each follower 5.3 GHz and the driver
+3.9 GHz at ss_cold. Trading gain gave at most 2.2% of bandwidth a dB: R2 from
+225 to 190 ohm gave 0.8% for 3.0 dB, Rf from 276 to 240 ohm 4.9% for 2.2 dB,
+the driver loads from 115 to 100 ohm 2.3% for 1.1 dB. Rf is 254 ohm, which
+keeps 34.4 dB at fs_cold, and the bandwidth is 1.56 GHz at ss_cold, under the
+design's own 1.65 GHz row, which stays open.
+
+Group delay of the drawn core with its vdd network
+--------------------------------------------------
+
+The whole chain with la_core from its resistive extraction gave 36.0 ps of
+group delay variation at tt and 34.4 ps at fs_cold, where the merged netlist
+gives 15.2 and 13.8 ps, with a delay 48 ps longer at 1 MHz, 0.3 to 0.5 dB of
+peaking in each stage and 4 to 5% more bandwidth. Shorting the pieces of vdd
+in that netlist brought it to 20.4 ps and 1.64 GHz at tt, while shorting those
+of vss changed nothing. The loads and followers of all three stages return
+their differential currents through the one metal4 vdd strap, whose
+resistance couples the stages, so the chain has a loop through its supply.
+The rest, from 15.2 to 20.4 ps and 1.98 to 1.64 GHz, comes from the signal
+wiring. A supply that reaches each stage on its own, and shorter follower
+outputs, are not drawn yet, and the item stays open in signoff/pending.
+
