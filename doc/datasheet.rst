@@ -32,7 +32,7 @@ Block diagram
                    ^                           |
                    +----------- dec -----------+
 
-   ibias --> la_bias --> vbn (every tail and sink)
+   ibias --> la_bias --> vbl (stage tails), vbd (driver tail), vbn (follower sinks)
    itrim --> la_bias --> vbp (trim_dac)
 
 raklim_cal is outside the raklim subcircuit. It drives code5 to code0, cmp_clk
@@ -127,7 +127,7 @@ Operating conditions
      - 100 uA at 27 C, PTAT: 50 mV at 27 C, proportional to absolute
        temperature, over a res_high_po resistor
    * - itrim
-     - 35 uA at 27 C: 0.245 V at 27 C, a quarter of it PTAT, over a
+     - 35 uA at 27 C: 0.245 V at 27 C, a third of it PTAT, over a
        res_high_po resistor
    * - Load
      - 100 fF between outp and outn
@@ -223,14 +223,15 @@ Results
 Every figure below is from the last sign-off run
 (``signoff run signoff/raklim.toml``), and the core's own gain row from that of
 ``signoff/la_core.toml``. The Source column names what was simulated. In an
-extracted core, la_core is its Magic extraction with the fingers merged back
-into the schematic's devices, and every other block is its schematic. The core
-alone (extracted) keeps Magic's netlist finger by finger. Schematic rows use the
-schematics only: the comparator testbench holds no la_core, and the stab
-testbench opens the follower loops in loop-break copies of the schematics.
-Model rows compare the real-number model with the extracted core. signoff
-labels every row as measured on the schematic, whatever was simulated, and that
-label is not used here.
+extracted core, la_core is its capacitance-only Magic extraction with the
+fingers of each device merged into one finger with m and mult and the resistor
+heads put back as fixed resistors, and every other block is its schematic. The
+core alone (extracted) is la_core's resistive extraction. Schematic rows use
+the schematics only: the stab testbench opens the follower loops in loop-break
+copies of the schematics. Model rows compare the real-number model with the
+extracted chain. signoff labels every row as measured on the schematic,
+whatever was simulated, and that label is not used here. The merged netlist
+does not yet give the drawn core's group delay (see Records of the drawn core).
 
 A mismatch row gives its worst sample and the number of samples (the range of
 the samples for a row without a limit), and a sigma row gives the sigma and its
@@ -294,20 +295,25 @@ trim and must stay under 1 mV.
    :alt: untrimmed and residual offset of each mismatch sample, with the 1 mV limit
 
 ``make offset-sweep`` runs the untrimmed offset over 50 samples at tt outside
-CI. Its last run, on 2026-12-22, gave a sigma of 3.26 mV, and the trim range
-from code 32 to the nearer end covers every sample.
+CI. Its run of 2026-12-22 on the final circuit gave a mean of -0.45 mV and a
+sigma of 2.49 mV, from -6.51 to +4.74 mV, and the trim range from code 32 to
+the nearer end (at least 15.48 mV at the five corners) covers every sample.
+
+``signoff sim signoff/raklim.toml cal --corner fs_cold --samples 8`` runs the
+whole circuit over 8 mismatch samples at fs_cold, where the gain is lowest, on
+the extracted core. Its run of 2026-12-22 gave a swing of 335 to 407 mVppd, an
+eye of 97.2 to 99.0%, no bit errors, a residual of 0.03 to 0.39 mV and a supply
+current of 14.9 to 15.9 mA.
 
 Crossings
 ---------
 
 ``make crossings`` runs the ac, stab, dac, eye, cal (no mismatch) and short
 testbenches at the crossings of the operating ranges in ``tb/crossings.toml``,
-outside CI. The table is from its run of 2026-12-22, with la_core simulated
-from Magic's extraction finger by finger and the other cells as schematics.
-That run predates the half-step unit of trim_dac, so its residuals are those
-of a search that truncates.
-vtt is 0.95 V at the slow cold crossing and 1.05 V at the others. Figures in
-bold miss their row.
+outside CI, on the same merged netlist of the drawn core as the sign-off run.
+The table is from its run of 2026-12-22 on the final circuit. vtt is 0.95 V at
+the slow cold crossing and 1.05 V at the others. Figures in bold miss their
+row.
 
 .. list-table::
    :header-rows: 1
@@ -319,112 +325,198 @@ bold miss their row.
      - Tail margin mV
      - Step mV
      - Range mV
+     - Cell margin mV
      - Swing mVppd
      - Eye %
      - Bit errors
      - Residual mV
      - Short ohm
    * - ss, 1.71 V, -20 C, low R
-     - 31.5
-     - 1.93
-     - 6.1
-     - 64.7
-     - 0.562
-     - 16.51
-     - 318
-     - 98.2
+     - 35.0
+     - 2.09
+     - 13.5
+     - 77.0
+     - 0.581
+     - 17.73
+     - 119
+     - 408
+     - 99.2
      - 0
-     - 0.26
+     - 0.30
      - 2.98
    * - ss, 1.71 V, 105 C, low R
-     - 37.0
-     - 1.97
-     - 7.8
-     - **23.8**
-     - 0.553
-     - 16.63
-     - 618
-     - 99.6
+     - 40.6
+     - 2.08
+     - 15.0
+     - 50.6
+     - 0.573
+     - 17.64
+     - 131
+     - 787
+     - 98.4
      - 0
-     - 0.27
+     - 0.30
      - 5.03
    * - fs, 1.71 V, 105 C, low R
-     - 36.8
-     - 1.93
-     - 7.4
-     - **27.0**
-     - 0.556
-     - 16.86
-     - 616
-     - 97.2
+     - 40.5
+     - 2.04
+     - 15.2
+     - 50.1
+     - 0.564
+     - 17.33
+     - 138
+     - 774
+     - 99.0
      - 0
-     - 0.28
+     - 0.30
      - 4.95
    * - ff, 1.89 V, -20 C, high R
-     - 38.5
-     - 1.74
-     - 8.0
-     - 352
-     - 0.481
-     - **14.70**
-     - 629
-     - 99.6
-     - 0
-     - 0.26
-     - 2.32
-   * - ff, 1.89 V, 105 C, high R
-     - 44.6
-     - 1.66
-     - 4.3
-     - 341
-     - 0.467
-     - **14.39**
-     - 1158
-     - 99.7
+     - 41.4
+     - 1.81
+     - 15.8
+     - 369.2
+     - 0.468
+     - **14.34**
+     - 174
+     - 648
+     - 96.8
      - 0
      - 0.25
+     - 2.32
+   * - ff, 1.89 V, 105 C, high R
+     - 47.2
+     - 1.74
+     - 17.1
+     - 372.4
+     - 0.469
+     - **14.44**
+     - 180
+     - 1119
+     - 97.5
+     - 0
+     - 0.26
      - 3.70
    * - ff, 1.71 V, 105 C, high R
-     - 42.5
+     - 44.6
      - 1.65
-     - 9.8
-     - 228
-     - 0.486
-     - **14.89**
-     - 1015
-     - 99.6
+     - 17.0
+     - 263.3
+     - 0.487
+     - **15.01**
+     - 173
+     - 1010
+     - 97.2
      - 0
-     - 0.26
+     - 0.27
      - 4.07
    * - sf, 1.71 V, 105 C
-     - 40.6
-     - 1.92
-     - 7.8
-     - 199
-     - 0.505
-     - 15.31
-     - 890
-     - 98.1
+     - 43.5
+     - 1.93
+     - 13.9
+     - 236.2
+     - 0.515
+     - 15.86
+     - 131
+     - 935
+     - 99.0
      - 0
-     - 0.26
+     - 0.28
      - 4.15
    * - tt, 1.89 V, 105 C
-     - 42.3
-     - 1.88
-     - 5.8
-     - 252
-     - 0.502
-     - 15.44
-     - 1014
-     - 98.4
+     - 45.3
+     - 1.98
+     - 16.0
+     - 293.3
+     - 0.505
+     - 15.55
+     - 171
+     - 1027
+     - 98.9
      - 0
      - 0.27
      - 4.06
 
 Every locked row holds at every crossing, and the phase margin is 180 degrees
-(loop gain under 0 dB) at each. The tail margin with a slow nfet and low
-resistors hot and the trim range at ff with high resistors miss rows of the
-design's own, and both are listed in ``signoff/pending``.
+(loop gain under 0 dB) at each. The trim range at ff with high resistors
+misses the design's own 15.2 mV. The largest step (0.581 mV at ss, 1.71 V,
+-20 C with low resistors) over the smallest range is 0.041, where 0.6 mV over
+15.2 mV allows 0.0395, so no itrim level meets both, and the item is listed in
+``signoff/pending``. The 50-sample sweep asks for 10.0 mV of range at 4 sigma.
+
+Records of the drawn core
+-------------------------
+
+``make merge-check`` runs ac and eye at ss_cold and fs_cold on the merged
+netlist and on Magic's extraction finger by finger, both with the resistor
+heads as fixed resistors. Its run of 2026-12-22 on the final circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Merged, ss_cold
+     - Fingers, ss_cold
+     - Merged, fs_cold
+     - Fingers, fs_cold
+   * - Gain dB
+     - 36.274
+     - 36.274
+     - 34.369
+     - 34.369
+   * - Bandwidth GHz
+     - 1.5613
+     - 1.5601
+     - 2.0484
+     - 2.0462
+   * - GDV ps
+     - 19.269
+     - 19.284
+     - 13.824
+     - 13.836
+   * - Swing mVppd
+     - 473.59
+     - 473.51
+     - 388.89
+     - 388.77
+   * - Eye %
+     - 98.619
+     - 98.638
+     - 99.030
+     - 99.061
+
+Every figure agrees within 0.1% except the bandwidth at fs_cold (0.11%).
+
+``make resistive-check`` runs ac at tt and fs_cold on the whole chain with
+la_core from its resistive extraction (rails, wiring and resistor heads) and
+on the merged netlist. Its run of 2026-12-22 on the final circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Resistive, tt
+     - Merged, tt
+     - Resistive, fs_cold
+     - Merged, fs_cold
+   * - Gain dB
+     - 41.80
+     - 41.14
+     - 35.20
+     - 34.37
+   * - Bandwidth GHz
+     - 2.056
+     - 1.977
+     - 2.152
+     - 2.048
+   * - GDV ps
+     - **35.97**
+     - 15.15
+     - **34.42**
+     - 13.82
+
+The two disagree by more than 0.5 dB, 2 ps and, at fs_cold, 5% of bandwidth,
+and the resistive figure misses the 25 ps row. The cause is the vdd network
+(see the design notes), and the item is listed in ``signoff/pending``.
 
 Plots
 -----

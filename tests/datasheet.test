@@ -118,7 +118,7 @@ test source-1 {the source follows the bench of the figure} -body {
     lmap name {gain cmp_offset offset_residual flow_setup step_ratio} {
         datasheet::source_of [datasheet::bench_of [spec $name]]
     }
-} -result {{extracted core} schematic {extracted core} {routed layout} {extracted core}}
+} -result {{extracted core} {extracted core} {extracted core} {routed layout} {extracted core}}
 
 test source-2 {the remaining benches} -body {
     lmap bench {stab model logic core} {datasheet::source_of $bench}
@@ -226,7 +226,7 @@ test run-1 {rows, status and sources of the case run} -body {
         list [dict get $row name] {*}[dict values [dict get $row cells]] \
             [dict get $row status] [dict get $row source]
     }
-} -result {{gain 38.13 35.36 met {extracted core}} {gdv 8.02 17.58 met {extracted core}} {eye 98.18 96.5 met {extracted core}} {cmp_offset {1.925 (sigma, 20)} - met schematic} {offset_residual {0.611 (4 samples)} - met {extracted core}} {offset_untrimmed {-2.161 to -0.7453 (4 samples)} - {reported, stretch} {extracted core}} {flow_setup - - {not measured} {routed layout}} {step_ratio - {0.9889 (3 samples)} met {extracted core}} {core_gain 28.81 24.1 missed extracted}}
+} -result {{gain 38.13 35.36 met {extracted core}} {gdv 8.02 17.58 met {extracted core}} {eye 98.18 96.5 met {extracted core}} {cmp_offset {1.925 (sigma, 20)} - met {extracted core}} {offset_residual {0.611 (4 samples)} - met {extracted core}} {offset_untrimmed {-2.161 to -0.7453 (4 samples)} - {reported, stretch} {extracted core}} {flow_setup - - {not measured} {routed layout}} {step_ratio - {0.9889 (3 samples)} met {extracted core}} {core_gain 28.81 24.1 missed extracted}}
 
 test run-2 {the eye is drawn at the corner with the smallest eye figure} -body {
     dict get [datasheet::read_run $cases/run] eye_corner

@@ -24,7 +24,7 @@ namespace eval datasheet {
         trim "extracted core"
         hold "extracted core"
         short "extracted core"
-        cmp schematic
+        cmp "extracted core"
         stab schematic
         model "model against extracted core"
         logic "logic in Icarus"
