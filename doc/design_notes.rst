@@ -464,3 +464,24 @@ The rest, from 15.2 to 20.4 ps and 1.98 to 1.64 GHz, comes from the signal
 wiring. A supply that reaches each stage on its own, and shorter follower
 outputs, are not drawn yet, and the item stays open in signoff/pending.
 
+Trim cells and switches out of saturation
+-----------------------------------------
+
+The trim switch gates were driven to vss, so every cell drain sat one switch
+Vsg (1.21 to 1.38 V) above vss whatever the supply. The 1/4 cells needed 0.39
+to 0.56 V of Vsd and were in triode at every 1.71 V point, and the step from
+code 31 to 32 was 13% short at fs_cold, while at tt, ff_cold and five
+crossings the same level left the switches in triode instead. At ff_cold only
+0.73 V lay between vdd and the stage-1 drains, less than a cell and a switch
+Vdsat with 50 mV over each, so no switch size alone could fix it. The cells
+and the units of the la_bias diode are now 4/4, at a quarter of the density
+(Vdsat 0.19 to 0.28 V), the switches one 0.5/0.25 finger a unit, and the switch
+gates swing between vdd and a level that trim_dac makes itself, one switch Vsg
+below a res_high_po drop under vdd, so every cell drain sits about 0.4 V below
+vdd. The smallest margins are 119 mV for a cell over the corners and
+crossings. With the cells saturated the step ratio at ss_cold fell from 0.99
+to 0.97, because the triode cells had lowered the cold step, and the trim
+reference is now a third PTAT instead of a quarter (0.994 to 1.005 over 8
+samples). No itrim level holds the range at the ff high-resistor crossings and
+the step at the slow cold crossing together, so that item stays open.
+

@@ -341,7 +341,9 @@ extraction of the core.
        at 0 V held the cells' drains one switch Vsg below vdd, so the step
        from code 31 to 32 was 13% short.
      - moderate
-     - See the trim DAC's size comments and the design notes.
+     - The cells are 4/4 at a quarter of the density, and the switch gates
+       swing down to a level a resistor drop and a switch Vsg below vdd, so
+       every cell keeps at least 119 mV and every switch 120 mV.
      - dac_cell_margin row at every corner and crossing (dac testbench); every
        step at most 0.6 mV
    * - 36
@@ -364,7 +366,10 @@ extraction of the core.
      - At ff with high resistors the trim range was 14.39 to 14.99 mV against
        15.2 mV, because the step spreads by 1.22 over corners and crossings.
      - moderate
-     - itrim is centred between the smallest and the largest step.
+     - Not met at the crossings: the largest step over the smallest range is
+       0.041 where 0.6 mV over 15.2 mV allows 0.0395, so no itrim level holds
+       both; the five corners keep at least 15.48 mV. Listed in
+       signoff/pending.
      - dac_range row at every corner; the crossings
    * - 39
      - The core's configuration judged four corners (no ss_cold), and the ac
@@ -406,8 +411,8 @@ Untrimmed offset over 50 samples
 
 ``make offset-sweep`` runs the offset testbench at tt over 50 mismatch samples
 of ``signoff sim`` (la_core extracted, the other cells schematic). Its last
-run, on 2026-12-22 on the circuit of this table, gave a mean of -0.15 mV and a
-sigma of 3.26 mV, from -7.60 mV to +7.47 mV. The trim range from code 32 to
-the nearer end is at least 15.66 mV at every corner (dac testbench), 4.8 sigma,
+run, on 2026-12-22 on the final circuit, gave a mean of -0.45 mV and a sigma
+of 2.49 mV, from -6.51 mV to +4.74 mV. The trim range from code 32 to the
+nearer end is at least 15.48 mV at every corner (dac testbench), 6.2 sigma,
 and every sample lies inside it. The first cut gave a sigma of 3.81 mV
 (-9.02 mV to +6.50 mV) with a range of +-12.2 mV at tt.

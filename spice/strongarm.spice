@@ -5,7 +5,7 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak on purpose, so the pair gains about 17 ahead of the latch
 
 * input pair, drains dp and dn
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 um2, nearly all of the 1.9 mv offset sigma at tt
+xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 um2, nearly all of the offset sigma
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * integration capacitors, about 100 ff each
