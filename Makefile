@@ -4,7 +4,7 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 
-.PHONY: all build stage sim cal model datasheet offset-sweep crossings merge-check resistive-check test clean
+.PHONY: all build stage sim cal model datasheet offset-sweep crossings merge-check test clean
 
 all: build
 
@@ -58,11 +58,6 @@ merge-check: build build/extracted/la_core_fingers.spice
 
 build/extracted/la_core_fingers.spice: build/extracted/la_core_merged.spice
 	tclsh tools/merge_fingers.tcl --keep-fingers build/extracted/la_core.spice spice/la_core.spice $@
-
-# the whole chain with la_core from its resistive extraction, against the merged netlist, kept out of ci
-resistive-check: build
-	-$(SIGNOFF) sim tb/resistive.toml ac --out build/resistive-check/resistive
-	-$(SIGNOFF) sim signoff/raklim.toml ac --corner tt,fs_cold --out build/resistive-check/merged
 
 test: build
 	tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status

@@ -275,14 +275,14 @@ foreach {tag cell nets} $chain {
         }
     }
 }
-set order [concat $order $signals $late inp inn vbn vbl]
+set order [concat $order $signals $late inp inn vbn vbl vbs]
 
 # inputs at the bottom edge, outputs at the top
 set reach [dict create {inp L} -1.0 {inn R} -1.0 {outp L} [expr {$cursor + 1.0}] {outn R} [expr {$cursor + 1.0}]]
 lassign [lay::route [expr {$widest + 1.0}] $order $reach $widths] lines bottom top half
 
 # labels clear of vias
-foreach {net side} [list inp L inn R outp L outn R xp -$spine_feedback xn $spine_feedback vbn L vbl L] {
+foreach {net side} [list inp L inn R outp L outn R xp -$spine_feedback xn $spine_feedback vbn L vbl L vbs L] {
     lassign [dict get $lines [list $net $side]] column low high
     lay::pin $net metal3 $column [expr {$net in {outp outn} ? $high - 0.08 : $low + 0.08}]
 }
