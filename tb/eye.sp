@@ -1,10 +1,10 @@
-raklim eye, prbs7 of 10 mVppd at the input pins
+raklim eye, prbs7 at the input pins
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
 .include $ROOT/tb/idle.inc
 .include $ROOT/tb/prbs.inc
-.param vdd=1.8 vtt=1.0 bit_ps=500
+.param vdd=1.8 vtt=1.0 bit_ps=500 amp_mv=10
 .param start_ns={127 * bit_ps * 1e-3} stop_ns={254 * bit_ps * 1e-3 + 2}
 .csparam bit_ps={bit_ps}
 .csparam start_ns={start_ns}
@@ -14,9 +14,9 @@ raklim eye, prbs7 of 10 mVppd at the input pins
 vvdd vdd 0 {vdd}
 vvtt vtt 0 {vtt}
 
-* 50 ohm sources at the termination level, 20 mVppd open circuit for 10 mVppd at the pins
-bsp srcp 0 v = v(vtt) + 0.005 * (2 * v(prbs) - 1)
-bsn srcn 0 v = v(vtt) - 0.005 * (2 * v(prbs) - 1)
+* 50 ohm sources at the termination level, twice amp_mv open circuit for amp_mv at the pins
+bsp srcp 0 v = v(vtt) + {amp_mv * 5e-4} * (2 * v(prbs) - 1)
+bsn srcn 0 v = v(vtt) - {amp_mv * 5e-4} * (2 * v(prbs) - 1)
 rsp srcp inp 50
 rsn srcn inn 50
 
