@@ -54,12 +54,12 @@ let half = supply/2
 
 * null and gain from the open-circuit drive to the comparator inputs, first coarse over the
 * untrimmed offset of the chain and then fine, because the chain limits a few hundred uV away
-dc vramp -40m 40m 0.1m
+dc vramp -40m 40m 0.5m
 let vin = v(xdut.sensep) - v(xdut.sensen)
 meas dc coarse find v(ramp) when vin=0
 let fine_low = coarse - 0.5m
 let fine_high = coarse + 0.5m
-dc vramp $&fine_low $&fine_high 5u
+dc vramp $&fine_low $&fine_high 10u
 let vin = v(xdut.sensep) - v(xdut.sensen)
 meas dc null find v(ramp) when vin=0
 let ramp_low = null - 50u

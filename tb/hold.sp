@@ -30,7 +30,7 @@ cload outp outn 100f
 
 .control
 set num_threads=1
-save outp outn inp inn
+save outp outn inp inn drive
 setplot new
 set results = $curplot
 let temps = vector(2)
@@ -39,6 +39,9 @@ let temps[1] = 105
 let found = vector(2)
 let residual = vector(2)
 let span = vector(2)
+
+* each null from a coarse sweep and then a fine one around its crossing, because a dc point of the
+* whole circuit is slow
 
 * search at each end of the range as the logic does, on the chain's own output with the short
 * closed: set each bit from code5 down and clear it when the output is high
@@ -70,7 +73,14 @@ while t < 2
   alterparam trim_code = 0
   reset
   option temp=$&celsius
-  dc vin -60m 60m 0.5m
+  dc vin -60m 60m 4m
+  set coarse = $curplot
+  let out = v(outp) - v(outn)
+  meas dc near find v(drive) when out=0
+  let fine_low = near - 2m
+  let fine_high = near + 2m
+  dc vin $&fine_low $&fine_high 0.1m
+  destroy $coarse
   set sweep = $curplot
   let pins = v(inp) - v(inn)
   let out = v(outp) - v(outn)
@@ -81,7 +91,14 @@ while t < 2
   alterparam trim_code = 63
   reset
   option temp=$&celsius
-  dc vin -60m 60m 0.5m
+  dc vin -60m 60m 4m
+  set coarse = $curplot
+  let out = v(outp) - v(outn)
+  meas dc near find v(drive) when out=0
+  let fine_low = near - 2m
+  let fine_high = near + 2m
+  dc vin $&fine_low $&fine_high 0.1m
+  destroy $coarse
   set sweep = $curplot
   let pins = v(inp) - v(inn)
   let out = v(outp) - v(outn)
@@ -102,7 +119,14 @@ while t < 2
   alterparam trim_code = $&held
   reset
   option temp=$&celsius
-  dc vin -6m 6m 0.05m
+  dc vin -6m 6m 0.5m
+  set coarse = $curplot
+  let out = v(outp) - v(outn)
+  meas dc near find v(drive) when out=0
+  let fine_low = near - 0.5m
+  let fine_high = near + 0.5m
+  dc vin $&fine_low $&fine_high 0.05m
+  destroy $coarse
   set sweep = $curplot
   let pins = v(inp) - v(inn)
   let out = v(outp) - v(outn)
