@@ -34,9 +34,10 @@ proc levels {{overrides {}}} {
     return $result
 }
 
-# NRZ with linear edges starting at each bit boundary, and a few extra
-# points on the flats so the timepoints are not uniform
-proc nrz {levels {ramp 30e-12}} {
+# NRZ with linear edges starting at each bit boundary, rising edges moved
+# by rise and falling ones by fall, and a few extra points on the flats so
+# the timepoints are not uniform
+proc nrz {levels {ramp 30e-12} {rise 0.0} {fall 0.0}} {
     global bit delay_bits
     set delay [expr {$delay_bits * $bit}]
     set points [list 0.0 [lindex $levels 0]]
@@ -44,6 +45,11 @@ proc nrz {levels {ramp 30e-12}} {
     set i 0
     foreach level $levels {
         set edge [expr {$delay + $i * $bit}]
+        if {$level > $previous} {
+            set edge [expr {$edge + $rise}]
+        } elseif {$level < $previous} {
+            set edge [expr {$edge + $fall}]
+        }
         lappend points $edge $previous [expr {$edge + $ramp}] $level
         set share [expr {0.2 + 0.6 * (($i * 37) % 11) / 10.0}]
         lappend points [expr {$edge + $ramp + $share * ($bit - $ramp)}] $level
@@ -243,6 +249,111 @@ test dead-1 {a flat output prints its swing and errors, then fails on the share}
     set result [run [write_case dead $points]]
     list [dict get $result status] [figures $result]
 } -result {1 {swing_mvppd 0.000 bit_errors 64}}
+
+# zero-crossing spread
+
+proc spread {name points} {
+    dict get [measure $name $points] spread_ps
+}
+
+foreach {name rise fall expected} {
+    spread-1 6 -4 10.0
+    spread-2 6 4 2.0
+    spread-3 -4 6 10.0
+    spread-4 0 -4 4.0
+} {
+    test $name "rising edges $rise ps and falling edges $fall ps late read $expected ps" -body {
+        set f [measure $name [nrz [levels] 30e-12 [expr {$rise * 1e-12}] [expr {$fall * 1e-12}]]]
+        list [near [dict get $f spread_ps] $expected 0.5] [dict get $f bit_errors]
+    } -result {1 0}
+}
+
+test spread-5 {the ideal waveform, 30 ps edges on time, reads under 1 ps} -body {
+    expr {[spread ideal [nrz [levels]]] < 1.0}
+} -result 1
+
+test spread-6 {an output 0.1 V high crosses 7.5 ps early on rising edges and late on falling ones} -body {
+    set raised [lmap level [levels] {expr {$level + 0.1}}]
+    near [spread raised [nrz $raised]] 15.0 0.5
+} -result 1
+
+# the crossings sit on a grid line when the edges start 15 ps before it
+test wrap-1 {crossings on both sides of a grid line read as one arc} -body {
+    set ::delay_bits [expr {3.0 - 15e-12 / $bit}]
+    set f [measure wrap [nrz [levels] 30e-12 3e-12 -3e-12]]
+    set ::delay_bits 3.25
+    list [near [dict get $f spread_ps] 6.0 0.5] [dict get $f bit_errors]
+} -result {1 0}
+
+test wrap-2 {crossings exactly on a grid line read under 1 ps} -body {
+    set ::delay_bits [expr {3.0 - 15e-12 / $bit}]
+    set result [spread online [nrz [levels]]]
+    set ::delay_bits 3.25
+    expr {$result < 1.0}
+} -result 1
+
+test wrap-3 {a grid moved by start_ns to lie between the edges} -body {
+    set params "bit_ps 500\nstart_ns 63.64\nbits 127\n"
+    set result [run [write_case moved [nrz [levels] 30e-12 3e-12 -3e-12] $params]]
+    set f [figures $result]
+    list [dict get $result status] [near [dict get $f spread_ps] 6.0 0.5]
+} -result {0 1}
+
+# the bench's own source through ngspice, with its edge timing and wrdata's format
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+test spread-7 {the eye testbench's source alone reads under 1 ps} -constraints ngspice -body {
+    set folder [file join $scratch source]
+    file mkdir $folder
+    set deck [file join $root tests cases eye_source.sp]
+    exec sh -c "cd '$folder' && ngspice -b '$deck'" > [file join $folder ngspice.log] 2>@1
+    set result [run [file join $folder eye.txt]]
+    set f [figures $result]
+    list [dict get $result status] [dict get $f bit_errors] [expr {[dict get $f spread_ps] < 1.0}]
+} -result {0 0 1}
+
+proc spread_refused {result} {
+    list [expr {[dict get $result status] != 0}] \
+        [expr {[string length [string trim [dict get $result stderr]]] > 0}] \
+        [dict exists [figures $result] spread_ps]
+}
+
+test spread-bad-1 {a missing waveform gives no spread} -body {
+    spread_refused [run [file join $scratch absent.txt] [file join $scratch absent.par]]
+} -result {1 1 0}
+
+test spread-bad-2 {a garbled line after the judged bits gives no spread} -body {
+    set lines [lmap {t v} [nrz [levels]] {format "%.12e %.12e" $t $v}]
+    lset lines end-2 "[lindex [lindex $lines end-2] 0] --"
+    set wave [write_case garbled_tail {}]
+    set handle [open $wave w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    spread_refused [run $wave]
+} -result {1 1 0}
+
+test spread-bad-3 {a missing bit removes two edges, and the spread is refused} -body {
+    set lone [find_bit 1 140 200]
+    while {[lindex $sequence [expr {($lone - 1) % 127}]] != 0 ||
+           [lindex $sequence [expr {($lone + 1) % 127}]] != 0} {
+        set lone [find_bit 1 [expr {$lone + 1}] 200]
+    }
+    set result [run [write_case missing_bit [nrz [levels [list $lone -0.2]]]]]
+    set f [figures $result]
+    list [spread_refused $result] [dict get $f bit_errors] \
+        [regexp {62 zero crossings} [dict get $result stderr]]
+} -result {{1 1 0} 1 1}
+
+test spread-bad-4 {a waveform that stops inside the crossings' window} -body {
+    set points {}
+    foreach {t v} [nrz [levels]] {
+        if {$t > 126.996e-9} break
+        lappend points $t $v
+    }
+    lappend points 126.996e-9 [lindex $points end]
+    set result [run [write_case stops $points]]
+    list [spread_refused $result] [regexp {crossings' window} [dict get $result stderr]]
+} -result {{1 1 0} 1}
 
 # bad input
 

@@ -3,6 +3,7 @@
 namespace eval eye {
     variable phases 64
     variable period 127
+    variable transitions 64
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -257,7 +258,78 @@ proc eye::measure {wave_path params_path} {
     set start [expr {[dict get $params start_ns] * 1e-9}]
     set bits [dict get $params bits]
     set grid [sample $times $values $start $bit $bits]
-    return [judge $grid $bits]
+    return [dict merge [judge $grid $bits] \
+        [dict create times $times values $values start $start bit $bit bits $bits]]
+}
+
+# zero crossings in [from, to), interpolated linearly between samples
+proc eye::crossings {times values from to} {
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 >= $from && $t0 < $to && ($v0 > 0) != ($v1 > 0)} {
+            if {$t1 > $t0} {
+                set t [expr {$t0 - $v0 * ($t1 - $t0) / ($v1 - $v0)}]
+            } else {
+                set t $t0
+            }
+            if {$t >= $from && $t < $to} {
+                lappend found $t
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# Peak-to-peak spread of the crossings' phases on the bit grid, taken as the
+# shortest arc of the bit period that holds them all, so that crossings on
+# both sides of a grid line read as close together.
+#
+# The window starts at the sampling instant of the first judged bit and spans
+# the judged bits, so its ends lie in the eye opening and no edge is split or
+# counted twice at either end.
+proc eye::spread {result} {
+    variable period
+    variable transitions
+    variable phases
+    foreach key {times values start bit bits phase} {
+        set $key [dict get $result $key]
+    }
+
+    set from [expr {$start + double($phase) / $phases * $bit}]
+    set to [expr {$from + $bits * $bit}]
+    if {[lindex $times end] < $to} {
+        fail [format "the waveform ends at %.4g ns, before the crossings' window ends at %.4g ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$to * 1e9}]]
+    }
+
+    set found [crossings $times $values $from $to]
+    set expected [expr {$transitions * $bits / $period}]
+    if {[llength $found] < $expected} {
+        fail [format "%d zero crossings from %.4g to %.4g ns, fewer than the %d edges of the judged bits" \
+            [llength $found] [expr {$from * 1e9}] [expr {$to * 1e9}] $expected]
+    }
+
+    set grid_phases [lsort -real [lmap t $found {expr {fmod($t - $start, $bit)}}]]
+    set widest [expr {[lindex $grid_phases 0] + $bit - [lindex $grid_phases end]}]
+    foreach earlier [lrange $grid_phases 0 end-1] later [lrange $grid_phases 1 end] {
+        if {$later - $earlier > $widest} {
+            set widest [expr {$later - $earlier}]
+        }
+    }
+    return [dict create spread [expr {$bit - $widest}] \
+        crossings [llength $found] expected $expected]
+}
+
+proc eye::report {result options} {
+    if {[dict get $options -errorcode] eq {EYE INPUT}} {
+        puts stderr "eye_measure: $result"
+    } else {
+        puts stderr "eye_measure: [dict get $options -errorinfo]"
+    }
 }
 
 proc eye::main {arguments} {
@@ -274,11 +346,7 @@ proc eye::main {arguments} {
     }
 
     if {[catch {measure $wave_path $params_path} result options]} {
-        if {[dict get $options -errorcode] eq {EYE INPUT}} {
-            puts stderr "eye_measure: $result"
-        } else {
-            puts stderr "eye_measure: [dict get $options -errorinfo]"
-        }
+        report $result $options
         return 1
     }
 
@@ -295,6 +363,13 @@ proc eye::main {arguments} {
         return 1
     }
     puts [format "eye_pct = %.3f" [expr {100.0 * [dict get $result eye] / $swing}]]
+
+    if {[catch {spread $result} crossed options]} {
+        report $crossed $options
+        return 1
+    }
+    puts [format "%d crossings for %d edges" [dict get $crossed crossings] [dict get $crossed expected]]
+    puts [format "spread_ps = %.3f" [expr {[dict get $crossed spread] * 1e12}]]
     return 0
 }
 
