@@ -254,7 +254,7 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 | ac | gain_db, bw_ghz, gdv_ps (1 MHz to 1 GHz), tail_margin_mv (smallest Vds over Vdsat of every tail and sink) |
 | stab | phase_margin_deg and loop_peak_db, worst of the three stages opened at both follower gates, by voltage and current injection; 180 degrees when the loop gain stays under 0 dB |
 | noise | vn_uvrms referred to the pins, integrated to 2 GHz, an estimate from .noise |
-| eye | swing_mvppd, eye_pct and bit_errors of PRBS7 at 10 mVppd, bit_ps 500 by default |
+| eye | swing_mvppd, eye_pct, bit_errors and spread_ps (peak-to-peak spread of the zero crossings against the bit grid) of PRBS7 of amp_mv at the pins, 10 mVppd and bit_ps 500 by default |
 | dac | step_mv, the signed largest step between adjacent codes referred to the pins, range_mv, from code 32 to the nearer end, cell_margin_mv (smallest Vsd over Vdsat of every trim cell) and switch_margin_mv (the same for the switches that are on), both at codes 0, 31, 32 and 63 and at code 32 while searching |
 | cmp | offset_mv of one comparator sample, behind the real sense path at its common mode |
 | cal | offset_untrimmed_mv, final_code, offset_residual_mv, bit_errors and idd_ma of the whole circuit with the logic through d_cosim, far end at +2 mV during the search |
@@ -267,8 +267,12 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 | logic | `tools/logic.tcl`: failures of `tb/raklim_cal_tb.sv` (model and search logic in Icarus) and reset_unknowns of `tb/raklim_cal_reset_tb.sv` |
 | flow | `flow/flow.tcl`: raklim_cal through the stock OpenROAD flow on sky130hd at 100 MHz, setup_slack_ns and hold_slack_ns (worst of the slow and fast library corners with a 5% derate), violations (routing DRC and antennas) and core_area_um2 |
 
-`tools/eye_measure.tcl` measures the eye and the bit errors from the waveform
-that the eye and cal testbenches write. `tools/stage.tcl` is the stage solver.
+`tools/eye_measure.tcl` measures the eye, the bit errors and the spread of the
+zero crossings from the waveform that the eye and cal testbenches write. The
+crossings are interpolated between samples over the judged bits, and their
+spread is the shortest arc of the bit period that holds every crossing's
+phase on the grid that starts at start_ns. Fewer crossings than the 64 edges
+of each PRBS7 period fail the measure. `tools/stage.tcl` is the stage solver.
 `model/raklim.sv` is the real-number model and `model/bandwidth_tb.sv` measures
 its -3 dB bandwidth.
 `tools/loop_break.tcl` writes loop-break copies of ch_stage, la_core and raklim
