@@ -11,6 +11,8 @@ file mkdir $scratch
 cd $root
 source $tool
 set datasheet::configs [list main $cases/config.toml core $cases/core.toml]
+set datasheet::merged_run merged
+set datasheet::resistive_run drawn
 
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
@@ -283,6 +285,83 @@ test ac-2 {a curve that stops short of 10 GHz is refused} -body {
     refusal {datasheet::read_ac $scratch/ac.txt}
 } -match glob -result {*ac.txt covers 1e6 to 1e9 Hz, not 1 MHz to 10 GHz}
 
+# merged netlist against the resistive extraction
+
+proc chain {{drawn {}}} {
+    global cases
+    if {$drawn eq ""} {
+        set drawn $cases/run/drawn/spec/values.csv
+    }
+    datasheet::chain_comparison $cases/run/merged/spec/values.csv $drawn {tt slow}
+}
+
+# the drawn case with its lines replaced, {old new ...}
+proc drawn_with {name changes} {
+    global cases scratch
+    set handle [open $cases/run/drawn/spec/values.csv r]
+    set text [read $handle]
+    close $handle
+    write $scratch/$name.csv [string map $changes $text]
+    return $scratch/$name.csv
+}
+
+test chain-1 {figures and differences at each corner, judged against the tolerances} -body {
+    lmap line [chain] {
+        set cells [list [lindex $line 0]]
+        foreach figures [lrange $line 1 end] {
+            lassign $figures base drawn difference within
+            lappend cells [list $base $drawn [format %.2f $difference] $within]
+        }
+        set cells
+    }
+} -result {{tt {41.14 41.80 0.66 0} {1.977 2.056 4.00 1} {15.15 35.97 20.82 0}} {slow {34.37 34.60 0.23 1} {2.048 1.925 -6.01 0} {13.82 14.92 1.10 1}}}
+
+test chain-2 {a difference beyond its tolerance is set in bold, and the tolerances are stated} -body {
+    set text [datasheet::chain_rst [chain] {merged.csv drawn.csv}]
+    list [regexp -all -line {^\s+- \*\*.*\*\*$} $text] \
+        [regexp -line {^     - \*\*\+0.66\*\*$} $text] \
+        [regexp -line {^     - \+4.00$} $text] \
+        [regexp -line {^     - \*\*-6.01\*\*$} $text] \
+        [string match "*tolerance of 0.5 dB of gain, 5% of the merged bandwidth or 2 ps of group delay variation.*" $text]
+} -result {3 1 1 1 1}
+
+test chain-3 {a difference exactly at its tolerance is within it} -body {
+    set path [drawn_with edge {41.80,dB 41.64,dB 35.97,ps 17.15,ps}]
+    lmap figures [lrange [lindex [chain $path] 0] 1 end] {lindex $figures 3}
+} -result {1 1 1}
+
+test chain-4 {the case run carries the comparison and names both inputs} -body {
+    set run [datasheet::read_run $cases/run]
+    list [lmap line [dict get $run comparison] {lindex $line 0}] \
+        [lmap path [dict get $run chain_inputs] {file tail [file dirname [file dirname $path]]}]
+} -result {{tt slow} {merged drawn}}
+
+test chain-5 {a missing run of the drawn chain fails the datasheet} -body {
+    set run [spoilable nodrawn]
+    file delete -force $run/drawn
+    refusal {datasheet::read_run $run}
+} -match glob -result {cannot read the figures */nodrawn/drawn/spec/values.csv}
+
+test chain-6 {a figure missing at a corner} -body {
+    refusal {chain [drawn_with gap {"bandwidth,slow,1.925,GHz,schematic\n" ""}]}
+} -match glob -result {*gap.csv holds no figure of bandwidth at slow}
+
+test chain-7 {a figure in another unit} -body {
+    refusal {chain [drawn_with unit {2.056,GHz 2056,MHz}]}
+} -match glob -result {*unit.csv line 4: unit 'MHz' of bandwidth is not 'GHz'}
+
+test chain-8 {a figure given twice at one corner} -body {
+    refusal {chain [drawn_with twice {"gdv,tt,35.97,ps,schematic" "gdv,tt,35.97,ps,schematic\ngdv,tt,36.10,ps,schematic"}]}
+} -match glob -result {*twice.csv line 7: a second figure of gdv at tt}
+
+test chain-9 {a garbled figure} -body {
+    refusal {chain [drawn_with garbled {35.97 35.9.7}]}
+} -match glob -result {*garbled.csv line 6: value '35.9.7' of gdv is not a number}
+
+test chain-10 {a corner that the datasheet has no column for} -body {
+    refusal {chain [drawn_with extra {"gdv,slow" "gdv,fast"}]}
+} -match glob -result {*extra.csv line 7: corner fast of gdv has no column in the datasheet}
+
 # rows.rst
 
 test rst-1 {a lone dash and names with underscores survive as text} -body {
@@ -353,7 +432,7 @@ test plot-6 {the whole case run is drawn into small PNGs} -constraints gnuplot -
         lappend sizes [expr {$magic eq "\x89PNG\r\n\x1a\n" && [file size $scratch/out/$name] < 100000}]
     }
     list $written $sizes [glob -nocomplain -tails -directory $scratch/out *.part]
-} -result {{rows.rst model.rst offsets.rst gain.png group_delay.png eye.png offsets.png} {1 1 1 1} {}}
+} -result {{rows.rst model.rst offsets.rst drawn_chain.rst gain.png group_delay.png eye.png offsets.png} {1 1 1 1} {}}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -38,6 +38,17 @@ namespace eval datasheet {
     variable comparator_row cmp_offset
     variable eye_row eye
 
+    # runs of the whole chain on the merged netlist and on la_core's resistive
+    # extraction, and the agreement asked of each row; a relative tolerance is
+    # in % of the merged figure
+    variable merged_run raklim
+    variable resistive_run drawn_chain
+    variable agreement {
+        gain {label Gain about gain unit dB tolerance 0.5 relative 0}
+        bandwidth {label Bandwidth about bandwidth unit GHz tolerance 5 relative 1}
+        gdv {label GDV about "group delay variation" unit ps tolerance 2 relative 0}
+    }
+
     variable colours {"#1f77b4" "#d62728" "#ff7f0e" "#2ca02c" "#9467bd" "#8c564b" "#17becf"}
 }
 
@@ -609,10 +620,12 @@ proc datasheet::rst_header {inputs} {
 }
 
 # rows is a list of lists of cells, the first the header; the body cells of
-# the columns in literal are set as inline literals
-proc datasheet::rst_table {rows {literal {}}} {
+# the columns in literal are set as inline literals, and the cells in strong,
+# each {row column} counted from the header, in bold
+proc datasheet::rst_table {rows {literal {}} {strong {}}} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
     set header 1
+    set index 0
     foreach row $rows {
         set column 0
         foreach cell $row {
@@ -623,10 +636,14 @@ proc datasheet::rst_table {rows {literal {}}} {
             } else {
                 set text [rst_text $cell]
             }
+            if {$text ne "" && [list $index $column] in $strong} {
+                set text "**$text**"
+            }
             lappend lines [string trimright "   [expr {$column == 0 ? {*} : { }}] - $text"]
             incr column
         }
         set header 0
+        incr index
     }
     return "[join $lines \n]\n"
 }
@@ -734,6 +751,100 @@ proc datasheet::offsets_rst {offsets inputs} {
         [list "Comparator input offset, [dict get $comparator statistic] of [dict get $comparator count] samples at [dict get $comparator corner]" \
             "[figure [dict get $comparator value]] [dict get $offsets comparator_unit]"]]
     return "[rst_header $inputs]\nMismatch samples at $corner:\n\n[rst_table $table]\n[rst_table $summary]"
+}
+
+# The figure of each compared row at each corner from one run's values.csv.
+# Rows run at other conditions or over samples are left out, and every other
+# gap or doubt fails.
+proc datasheet::chain_figures {path corners} {
+    variable agreement
+    set figures [dict create]
+    foreach entry [read_values $path] {
+        set row [dict get $entry row]
+        if {![dict exists $agreement $row] || [dict get $entry kind] ne "plain"} continue
+        set corner [dict get $entry corner]
+        set where "$path line [dict get $entry line]"
+        if {$corner ni $corners} {
+            fail "$where: corner $corner of $row has no column in the datasheet"
+        }
+        set unit [dict get $agreement $row unit]
+        if {[dict get $entry unit] ne $unit} {
+            fail "$where: unit '[dict get $entry unit]' of $row is not '$unit'"
+        }
+        if {[dict exists $figures $row $corner]} {
+            fail "$where: a second figure of $row at $corner"
+        }
+        dict set figures $row $corner [dict get $entry value]
+    }
+    foreach row [dict keys $agreement] {
+        foreach corner $corners {
+            if {![dict exists $figures $row $corner]} {
+                fail "$path holds no figure of $row at $corner"
+            }
+        }
+    }
+    return $figures
+}
+
+# each corner's figures on both netlists and their differences, resistive
+# less merged; a bandwidth difference is in % of the merged bandwidth
+proc datasheet::chain_comparison {merged_path resistive_path corners} {
+    variable agreement
+    set merged [chain_figures $merged_path $corners]
+    set resistive [chain_figures $resistive_path $corners]
+    set lines {}
+    foreach corner $corners {
+        set line [list $corner]
+        dict for {row rule} $agreement {
+            set base [dict get $merged $row $corner]
+            set drawn [dict get $resistive $row $corner]
+            if {[dict get $rule relative]} {
+                if {$base <= 0} {
+                    fail "$merged_path: $row at $corner is $base, so the difference has no share"
+                }
+                set difference [expr {100.0 * ($drawn - $base) / $base}]
+            } else {
+                set difference [expr {$drawn - $base}]
+            }
+            # the margin keeps a difference exactly at the tolerance within it
+            # after the rounding of the printed figures
+            lappend line [list $base $drawn $difference \
+                [expr {abs($difference) <= [dict get $rule tolerance] * (1 + 1e-9)}]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc datasheet::chain_rst {comparison inputs} {
+    variable agreement
+    set header [list Corner]
+    set limits {}
+    dict for {row rule} $agreement {
+        dict with rule {}
+        if {$relative} {
+            lappend header "$label $unit, merged" "$label $unit, resistive" "Difference %"
+            lappend limits "$tolerance% of the merged $about"
+        } else {
+            lappend header "$label $unit, merged" "$label $unit, resistive" "Difference $unit"
+            lappend limits "$tolerance $unit of $about"
+        }
+    }
+    set table [list $header]
+    set strong {}
+    foreach line $comparison {
+        set cells [list [lindex $line 0]]
+        foreach figures [lrange $line 1 end] {
+            lassign $figures base drawn difference within
+            lappend cells [figure $base] [figure $drawn] [format %+.2f $difference]
+            if {!$within} {
+                lappend strong [list [llength $table] [expr {[llength $cells] - 1}]]
+            }
+        }
+        lappend table $cells
+    }
+    set rule "A difference in bold is beyond the agreement tolerance of [join [lrange $limits 0 end-1] {, }] or [lindex $limits end].\n"
+    return "[rst_header $inputs]\n[rst_table $table {} $strong]\n$rule"
 }
 
 # model.par: "name value unit" a line
@@ -1027,6 +1138,12 @@ proc datasheet::read_run {run_dir} {
     set main [lindex $configs 0]
     set spec_dir [file join $run_dir $main spec]
 
+    variable merged_run
+    variable resistive_run
+    set chain_inputs [list [file join $run_dir $merged_run spec values.csv] \
+        [file join $run_dir $resistive_run spec values.csv]]
+    set comparison [chain_comparison {*}$chain_inputs $corners]
+
     set curves [dict create]
     set models [dict create]
     foreach corner $corners {
@@ -1053,6 +1170,7 @@ proc datasheet::read_run {run_dir} {
 
     return [dict create rows $rows corners $corners inputs $inputs main_files $main_files spec_dir $spec_dir \
         curves $curves models $models eye_corner $eye_corner \
+        comparison $comparison chain_inputs $chain_inputs \
         eye [read_eye [file join $eye_dir eye.txt] [file join $eye_dir eye.par]] \
         offsets [offsets $rows]]
 }
@@ -1074,6 +1192,7 @@ proc datasheet::generate {run_dir out_dir} {
         [list [file join $spec_dir model CORNER model.par] "for CORNER in $corners"]]
     dict set texts offsets.rst [offsets_rst [dict get $run offsets] \
         [concat [dict get $run main_files] [list [file join $spec_dir values.csv]]]]
+    dict set texts drawn_chain.rst [chain_rst [dict get $run comparison] [dict get $run chain_inputs]]
 
     set scripts [dict create \
         gain.png [gain_script [dict get $run curves] [file join $out_dir gain.png.part]] \
