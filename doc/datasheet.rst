@@ -518,6 +518,15 @@ The two disagree by more than 0.5 dB, 2 ps and, at fs_cold, 5% of bandwidth,
 and the resistive figure misses the 25 ps row. The cause is the vdd network
 (see the design notes), and the item is listed in ``signoff/pending``.
 
+``signoff/drawn_chain.toml`` runs the same ac testbench on the whole chain with
+la_core from its resistive extraction at the five corners, and the table below
+sets its gain, bandwidth and group delay variation beside those of the merged
+netlist from the sign-off run of ``signoff/raklim.toml``. Each difference is
+the resistive figure less the merged one, and that of the bandwidth is taken
+as a share of the merged bandwidth.
+
+.. include:: datasheet/drawn_chain.rst
+
 Plots
 -----
 
@@ -549,7 +558,8 @@ The files under ``doc/datasheet/`` are written by ``tools/datasheet.tcl``
 (``make datasheet``) from the last sign-off runs in ``build/signoff``. It reads
 the rows and limits from ``signoff/raklim.toml``, ``signoff/raklim.limits.toml``
 and ``signoff/la_core.toml``, and from each run ``spec/values.csv`` and
-``spec/table.md``, the ac curves (``spec/ac/CORNER/ac.txt``), the eye
+``spec/table.md``, the figures of the run of ``signoff/drawn_chain.toml``
+(``spec/values.csv``), the ac curves (``spec/ac/CORNER/ac.txt``), the eye
 (``spec/eye/CORNER/eye.txt``) and the model parameters
 (``spec/model/CORNER/model.par``). A missing or unreadable input stops it with
 an error, and gnuplot draws the plots.
