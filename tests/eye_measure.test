@@ -312,6 +312,12 @@ test spread-7 {the eye testbench's source alone reads under 1 ps} -constraints n
     list [dict get $result status] [dict get $f bit_errors] [expr {[dict get $f spread_ps] < 1.0}]
 } -result {0 0 1}
 
+test spread-8 {--no-spread prints the eye figures and no spread} -body {
+    set result [run --no-spread [write_case quiet [nrz [levels]]]]
+    set f [figures $result]
+    list [dict get $result status] [dict get $f bit_errors] [dict exists $f eye_pct] [dict exists $f spread_ps]
+} -result {0 0 1 0}
+
 proc spread_refused {result} {
     list [expr {[dict get $result status] != 0}] \
         [expr {[string length [string trim [dict get $result stderr]]] > 0}] \

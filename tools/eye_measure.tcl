@@ -334,8 +334,15 @@ proc eye::report {result options} {
 
 proc eye::main {arguments} {
     variable phases
+
+    # the whole-circuit bench judges bits alone, so it asks for no spread
+    set with_spread 1
+    if {[lindex $arguments 0] eq "--no-spread"} {
+        set with_spread 0
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        puts stderr "usage: tclsh tools/eye_measure.tcl WAVE ?PARAMS?"
+        puts stderr "usage: tclsh tools/eye_measure.tcl ?--no-spread? WAVE ?PARAMS?"
         return 2
     }
     set wave_path [lindex $arguments 0]
@@ -363,6 +370,9 @@ proc eye::main {arguments} {
         return 1
     }
     puts [format "eye_pct = %.3f" [expr {100.0 * [dict get $result eye] / $swing}]]
+    if {!$with_spread} {
+        return 0
+    }
 
     if {[catch {spread $result} crossed options]} {
         report $crossed $options
