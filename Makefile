@@ -4,7 +4,7 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 
-.PHONY: all build stage sim cal model datasheet offset-sweep crossings merge-check test clean
+.PHONY: all build stage sim cal model datasheet offset-sweep crossings merge-check schematic test clean
 
 all: build
 
@@ -50,6 +50,10 @@ offset-sweep: build
 # the short benches at the crossings of the operating ranges, kept out of ci
 crossings: build
 	$(SIGNOFF) sim tb/crossings.toml ac stab dac eye cal short --samples 0 --out build/crossings
+
+# the designed circuit on its schematics at the five corners, kept out of ci
+schematic: build
+	$(SIGNOFF) sim tb/schematic.toml ac eye --out build/schematic
 
 # the merged core against Magic's fingers with the same heads and names, kept out of ci
 merge-check: build build/extracted/la_core_fingers.spice
