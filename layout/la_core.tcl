@@ -181,7 +181,7 @@ proc draw_stage {} {
         stack_fet $row
     }
     foreach row [pair_rows $devices xm5 xm6 1 2 [dict create common [list $supply LR] a [list $fp L] \
-            b [list $fn R] gate_a [list $tp L] gate_b [list $tn R]] $wide_span] {
+            b [list $fn R] gate_a [list $tp $ol] gate_b [list $tn $spine_load]] $wide_span] {
         stack_fet $row
     }
     same_resistors $devices {xrfp xrfn xr2p xr2n xr1p xr1n}
@@ -189,7 +189,7 @@ proc draw_stage {} {
         lower [resistor $devices xr1p] \
         nets [dict create top [list $xp $outp $outn $xn] top_sides [list $xl $ol $spine_load $spine_feedback] \
             feedback [list $fp $fn] \
-            tap [list $tp $tn] supply [lindex [terminals xr1p] 0]]]
+            tap [list $tp $tn] tap_sides [list $ol $spine_load] supply [lindex [terminals xr1p] 0]]]
     foreach row [pair_rows $devices xm1 xm2 1 1 [dict create common [list $s1 LR] a [list $xp $xl] \
             b [list $xn $spine_feedback] gate_a [list $inp L] gate_b [list $inn R]]] {
         stack_fet $row
@@ -259,7 +259,7 @@ foreach {tag cell nets} $chain {
             lappend order {*}[lmap local {xp xn} {net $local}]
             lappend signals {*}[lmap local {outp outn} {net $local}]
             lappend late {*}[lmap local {tp tn fp fn s1 s2} {net $local}]
-            foreach local {s1 s2 fp fn} {
+            foreach local {s1 s2 fp fn tp tn} {
                 dict set widths [net $local] 1.2
             }
             foreach local {cp cn} {

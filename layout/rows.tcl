@@ -383,6 +383,24 @@ proc lay::fet_row {row x y} {
         }
     }
 
+    # the kit contacts a short gate at one end only, top and bottom in turn.
+    # a poly bar at each end joins the two fingers of a unit, so that every
+    # finger is fed from both ends, which halves its gate resistance
+    if {$split} {
+        set inner [expr {$width / 2.0 + 0.13}]
+        set outer [expr {$width / 2.0 + 0.44}]
+        for {set finger 1} {$finger < $fingers - 2} {incr finger 2} {
+            if {[lindex $gates $finger] ne [lindex $gates [expr {$finger + 1}]]} {
+                error "fingers $finger and [expr {$finger + 1}] of a unit have different gates"
+            }
+            set one [expr {$first + ($finger + 0.5) * $pitch - $length / 2.0}]
+            set two [expr {$first + ($finger + 1.5) * $pitch + $length / 2.0}]
+            foreach direction {1 -1} {
+                rect poly $one [expr {$y + $direction * $inner}] $two [expr {$y + $direction * $outer}]
+            }
+        }
+    }
+
     # ring to vss
     foreach end {1 -1} {
         set tie [expr {$y + $end * ($width / 2.0 + 0.185)}]
@@ -513,7 +531,7 @@ proc lay::res_row {row x top} {
     set low [expr {$joint - 0.2 - $headl + 0.35}]
     set high [expr {$joint + 0.2 + $headu - 0.35}]
     set tapy [expr {abs($high - $feedbacky) > abs($low - $feedbacky) ? $high : $low}]
-    if {abs($tapy - $feedbacky) < 0.8} {
+    if {abs($tapy - $feedbacky) < 1.0} {
         error "feedback and load taps collide at [snap $tapy] um"
     }
     set half [expr {$widthf / 2.0 - 0.2}]
@@ -522,9 +540,12 @@ proc lay::res_row {row x top} {
         track $net $side $feedbacky 0.8 [expr {[lindex $columns $index] - $half - 0.03}] \
             [expr {[lindex $columns $index] + $half + 0.03}]
     }
-    foreach index {2 3} net [dict get $nets tap] side {L R} {
-        via_at via1 [lindex $columns $index] $tapy
-        track $net $side $tapy 0.4 [expr {[lindex $columns $index] - 0.16}] [expr {[lindex $columns $index] + 0.16}]
+    # the taps feed the follower gates, so they leave as wide as the feedback
+    set half [expr {$narrow / 2.0 - 0.2}]
+    foreach index {2 3} net [dict get $nets tap] side [dict get $nets tap_sides] {
+        via_at via1 [lindex $columns $index] $tapy [expr {2 * $half}] 0.6
+        track $net $side $tapy 0.8 [expr {[lindex $columns $index] - $half - 0.03}] \
+            [expr {[lindex $columns $index] + $half + 0.03}]
     }
 
     # loads to vdd, on a track as tall as the contact allows

@@ -25,8 +25,8 @@ xr1n vdd tn sky130_fd_pr__res_generic_po w=8 l=9.89
 xr2n tn outn sky130_fd_pr__res_generic_po w=4 l=18.41
 
 * feedback followers
-xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86   ; wide to trim the vgs that the stack carries, wider costs group delay
-xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xm5 vdd tp fp vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.78   ; wide to trim the vgs that the stack carries, wider costs group delay
+xm6 vdd tn fn vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.78
 xm5t fp vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; keeps the follower on while its side of the input pair is off
 xm6t fn vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
