@@ -6,7 +6,7 @@
 # netlist carries them back.
 namespace eval heads {
     variable sheet 48.2
-    variable table {2 78.56 4 37.88 6 24.99 8 18.64}
+    variable table {4 40.94 8 24.96 16 15.49}
 }
 
 # per end, linear in 1/w between the measured widths

@@ -176,19 +176,19 @@ proc draw_stage {} {
     }
     lassign [terminals xm5t] - gate_a source
     lassign [terminals xm6t] - gate_b
-    foreach row [pair_rows $devices xm5t xm6t 1 1 [dict create common [list $source LR] a [list $fp L] \
-            b [list $fn R] gate_a [list $gate_a LR] gate_b [list $gate_b LR]] $wide_span] {
+    foreach row [pair_rows $devices xm5t xm6t 1 1 [dict create common [list $source LR] a [list $fp $xl] \
+            b [list $fn $spine_feedback] gate_a [list $gate_a LR] gate_b [list $gate_b LR]] $wide_span] {
         stack_fet $row
     }
-    foreach row [pair_rows $devices xm5 xm6 1 2 [dict create common [list $supply LR] a [list $fp L] \
-            b [list $fn R] gate_a [list $tp $ol] gate_b [list $tn $spine_load]] $wide_span] {
+    foreach row [pair_rows $devices xm5 xm6 1 2 [dict create common [list $supply LR] a [list $fp $xl] \
+            b [list $fn $spine_feedback] gate_a [list $tp $ol] gate_b [list $tn $spine_load]] $wide_span] {
         stack_fet $row
     }
     same_resistors $devices {xrfp xrfn xr2p xr2n xr1p xr1n}
     stack_res [dict create feedback [resistor $devices xrfp] upper [resistor $devices xr2p] \
         lower [resistor $devices xr1p] \
         nets [dict create top [list $xp $outp $outn $xn] top_sides [list $xl $ol $spine_load $spine_feedback] \
-            feedback [list $fp $fn] \
+            feedback [list $fp $fn] feedback_sides [list $xl $spine_feedback] \
             tap [list $tp $tn] tap_sides [list $ol $spine_load] supply [lindex [terminals xr1p] 0]]]
     foreach row [pair_rows $devices xm1 xm2 1 1 [dict create common [list $s1 LR] a [list $xp $xl] \
             b [list $xn $spine_feedback] gate_a [list $inp L] gate_b [list $inn R]]] {
@@ -259,7 +259,7 @@ foreach {tag cell nets} $chain {
             lappend order {*}[lmap local {xp xn} {net $local}]
             lappend signals {*}[lmap local {outp outn} {net $local}]
             lappend late {*}[lmap local {tp tn fp fn s1 s2} {net $local}]
-            foreach local {s1 s2 fp fn tp tn} {
+            foreach local {s1 s2 fp fn tp tn xp xn outp outn} {
                 dict set widths [net $local] 1.2
             }
             foreach local {cp cn} {
@@ -269,6 +269,9 @@ foreach {tag cell nets} $chain {
         ls_follower {
             draw_follower
             lappend signals {*}[lmap local {outp outn} {net $local}]
+            foreach local {outp outn} {
+                dict set widths [net $local] 1.6
+            }
         }
         default {
             error "no drawing for $cell"

@@ -535,7 +535,7 @@ proc lay::res_row {row x top} {
         error "feedback and load taps collide at [snap $tapy] um"
     }
     set half [expr {$widthf / 2.0 - 0.2}]
-    foreach index {1 4} net [dict get $nets feedback] side {L R} {
+    foreach index {1 4} net [dict get $nets feedback] side [dict get $nets feedback_sides] {
         via_at via1 [lindex $columns $index] $feedbacky [expr {2 * $half}] 0.6
         track $net $side $feedbacky 0.8 [expr {[lindex $columns $index] - $half - 0.03}] \
             [expr {[lindex $columns $index] + $half + 0.03}]
