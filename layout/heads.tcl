@@ -1,9 +1,12 @@
-# Ohms of one end of a res_generic_po drawn by the kit's generator (guard 0),
-# poly head and contacts from the body to the metal1 of the contact row, as
-# Magic's resistive extraction gives them (extresist at tolerance 1e-6), for a
-# few widths in um. The kit's model of res_generic_po is rsh l / w, the body
-# alone, so the layout draws each body shorter by its heads and the merged
-# netlist carries them back.
+# Ohms of one end of a res_generic_po as drawn in la_core's resistor rows,
+# poly head and contacts from the body to the metal that the wiring uses (the
+# metal2 track that the end leaves on, or the joint of r1 and r2), from
+# Magic's resistive extraction as signoff makes it. Each entry is the mean of
+# the two ends of the one resistor drawn at that width, taken as the star of
+# the body's terminal and two groups of device terminals on the same net
+# (tools/wire_ohms.py prints them from a resistive netlist of la_core). The
+# kit's model of res_generic_po is rsh l / w, the body alone, so the layout
+# draws each body shorter by its heads and the merged netlist carries them back.
 namespace eval heads {
     variable sheet 48.2
     variable table {4 40.94 8 24.96 16 15.49}

@@ -151,17 +151,27 @@ itself. Each stage is mirrored about its centre line, the pairs are
 interdigitated or cross-coupled between dummies, each tail and each cascode
 stands in a row of its own between dummies, and the load and feedback
 resistors of both sides stand side by side between dummies. The core is
-83.4 um by 730.3 um.
+101.8 um by 780.9 um.
 
-Power runs along the whole height on straps of 40.6 um, vss on metal5 and vdd
+The kit contacts a gate shorter than 0.26 um at one end only, top and bottom
+in turn, and Magic's resistive extraction gives each finger's poly as one
+resistor to its middle. Each unit of two fingers therefore gets a poly bar at
+both ends, so that every finger is fed from both ends. The feedback followers
+stand on 80 fingers of 4 um, whose gates extract at 6.6 ohm, and each tap
+reaches them through 2.9 ohm of wiring on metal3 over the rows. The nets of
+the follower loops and the stage outputs run on metal3 lines 1.2 um wide, and
+the follower outputs, the longest nets of the core, on lines 1.6 um wide.
+
+Power runs along the whole height on straps of 69.4 um, vss on metal5 and vdd
 on metal4, with both pins at half height, where the core must be fed. signoff's
 resistive extraction keeps one label of a connected net, so pins at both ends
 would be extracted as a rail fed from one end. Every tail and sink current
 lies within 2.7% of its value in the capacitance-only extraction.
 
 A resistor's l in the netlist is its whole value, heads included. The body is
-drawn short by the two heads of `layout/heads.tcl` (measured in Magic's
-resistive extraction), so the drawn resistor measures its netlist value there.
+drawn short by the two heads of `layout/heads.tcl`, measured in Magic's
+resistive extraction from the body to the metal that the wiring uses, so the
+drawn resistor measures its netlist value there.
 LVS compares the drawn bodies with `build/lvs/ch_stage.spice`, which
 `tools/as_drawn.tcl` writes, and so `signoff sim --schematic` on a
 configuration that holds the drawn core simulates the bodies without their
