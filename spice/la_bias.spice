@@ -1,5 +1,5 @@
 * bias mirror
-.subckt la_bias vdd vss ibias itrim vbn vbl vbd vbp
+.subckt la_bias vdd vss ibias itrim vbn vbl vbd vbp vbs
 
 * ibias mirrored up four times, so each diode charges its gate line at 0.4 mA
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; takes the 100 uA bench current
@@ -42,9 +42,22 @@ xmp0_13 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 xmp0_14 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0_15 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* stage-1 follower sinks, from the trim reference
+* The stage-1 feedback followers must carry more than the trim dac puts into one side, so their
+* sinks follow the dac's own reference, not the ptat vbn. Every unit added here loads vbp, which
+* must settle within the reset, so a few units feed a narrow diode and the sinks mirror it up.
+xmsu_0 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six dac units, 13 uA at tt, for sinks of about 1.8 times the dac's full scale
+xmsu_1 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu_2 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu_3 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu_4 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu_5 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmns vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; at the sinks' length, and no narrower because the kit's width-dependent threshold moved the ratio of a 0.42 um diode from 23 to 32 over the corners
+
 * gate nets, long runs to every tail, estimates
 cwvbn vbn vss 20f
 cwvbl vbl vss 20f
 cwvbd vbd vss 10f
 cwvbp vbp vss 10f
+cwvbs vbs vss 10f
 .ends

@@ -1,9 +1,9 @@
 * raklim limiting amplifier
 .subckt raklim vdd vss vtt inp inn outp outn ibias itrim code5 code4 code3 code2 code1 code0 cmp_clk short dec
 xterm vdd vss vtt inp inn short rx_term
-xcore vdd vss inp inn corep coren x1p x1n vbn vbl vbn la_core
+xcore vdd vss inp inn corep coren x1p x1n vbn vbl vbs la_core
 xdrv vdd vss corep coren outp outn vbd cml_driver
-xbias vdd vss ibias itrim vbn vbl vbd vbp la_bias
+xbias vdd vss ibias itrim vbn vbl vbd vbp vbs la_bias
 
 * trim on the stage-1 drains: dac outp to xn raises v(outp) - v(outn) with the code
 * the short also moves the dac half a step down for the search

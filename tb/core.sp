@@ -15,9 +15,9 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 * the trim dac is left off, so xp and xn carry only the stage's own currents
-xcore vdd 0 inp inn corep coren xp xn vbn vbl vbn la_core
+xcore vdd 0 inp inn corep coren xp xn vbn vbl vbs la_core
 xdrv vdd 0 corep coren outp outn vbd cml_driver
-xbias vdd 0 ibias itrim vbn vbl vbd vbp la_bias
+xbias vdd 0 ibias itrim vbn vbl vbd vbp vbs la_bias
 cload outp outn 100f
 
 .control

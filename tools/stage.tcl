@@ -451,11 +451,11 @@ proc stage::deck {options sets cell_text bias_path library data_path} {
             "vdd$index vdd$index 0 [dict get $options vdd]" \
             "ibias$index vdd$index ibias$index [dict get $options ibias]" \
             "itrim$index itrim$index 0 35u" \
-            "xbias$index vdd$index 0 ibias$index itrim$index vbn$index vbl$index vbd$index vbp$index la_bias" \
+            "xbias$index vdd$index 0 ibias$index itrim$index vbn$index vbl$index vbd$index vbp$index vbs$index la_bias" \
             "vcm$index cm$index 0 [dict get $options cm]" \
             "vinp$index inp$index cm$index dc 0 ac 0.5" \
             "vinn$index inn$index cm$index dc 0 ac 0.5 180" \
-            "xstage$index vdd$index 0 inp$index inn$index outp$index outn$index xp$index xn$index vbn$index vbl$index ch_stage_$index" \
+            "xstage$index vdd$index 0 inp$index inn$index outp$index outn$index xp$index xn$index vbn$index vbl$index vbn$index ch_stage_$index" \
             "cloadp$index outp$index 0 [dict get $options load]" \
             "cloadn$index outn$index 0 [dict get $options load]" ""
         lappend vectors "let out$index = v(outp$index) - v(outn$index)"
