@@ -25,8 +25,8 @@ op
 
 * tail margins, vds over vdsat, worst of the chain
 * Every tail and sink mirrors the diode of its bias line at that diode's length and density, so
-* the diode's vdsat stands for theirs: vbn for the sinks, vbl for the stage tails and vbd for the
-* driver tail. The merged core carries the schematic's net names, while signoff's own extraction
+* the diode's vdsat stands for theirs: vbs for the stage-1 feedback-follower sinks, vbn for the
+* other sinks, vbl for the stage tails and vbd for the driver tail. The merged core carries the schematic's net names, while signoff's own extraction
 * names an inner net instance_net (flat_names=1).
 set dot = "."
 if flat_names > 0
@@ -35,10 +35,15 @@ end
 let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsatl = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsatd = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsats = @m.xdut.xbias.xmns.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = v(xdut.xdrv.s) - vdsatd
+let margin = min(margin, v(xdut.xcore.xs1{$dot}fp) - vdsats)
+let margin = min(margin, v(xdut.xcore.xs1{$dot}fn) - vdsats)
 foreach stage 1 2 3
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s2) - vdsatl)
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}s1) - vdsatl)
+end
+foreach stage 2 3
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fp) - vdsat)
   let margin = min(margin, v(xdut.xcore.xs{$stage}{$dot}fn) - vdsat)
 end
