@@ -9,7 +9,8 @@ SEED ?= 1
 all: build
 
 build: build/raklim_cal.vvp build/stab/ch_stage_loop.spice build/stab/la_core_loop.spice build/stab/raklim_loop.spice \
-	build/layout/la_core.gds build/lvs/ch_stage.spice build/extracted/la_core_merged.spice
+	build/layout/la_core.gds build/lvs/ch_stage.spice build/extracted/la_core_merged.spice \
+	build/extracted/la_core_sinks.inc
 
 build/raklim_cal.vvp: rtl/raklim_cal.sv rtl/raklim_cal_cosim.sv
 	mkdir -p build
@@ -88,6 +89,10 @@ build/extracted/la_core_merged.spice: build/layout/la_core.gds build/lvs/ch_stag
 		tools/merge_fingers.tcl layout/heads.tcl spice/la_core.spice
 	$(SIGNOFF) extract layout/extract.toml la_core
 	tclsh tools/merge_fingers.tcl build/extracted/la_core.spice spice/la_core.spice $@
+
+# device numbers of the stage-1 follower sinks in the merged core, for the dac testbench
+build/extracted/la_core_sinks.inc: build/extracted/la_core_merged.spice tools/sink_probes.tcl
+	tclsh tools/sink_probes.tcl $< $@
 
 clean:
 	rm -rf build

@@ -2,7 +2,10 @@ raklim trim dac step referred to the input pins
 .include $ROOT/spice/raklim.spice
 .include $ROOT/spice/la_core.spice
 .include $ROOT/tb/bias.inc
+.include $ROOT/build/extracted/la_core_sinks.inc
 .param vdd=1.8 vtt=1.0 trim_code=32 searching=0
+.csparam sink_p={sink_p}
+.csparam sink_n={sink_n}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -83,6 +86,11 @@ compose codes values 0 31 32 63 32
 compose searches values 0 0 0 0 1
 let cell_margin = 1
 let switch_margin = 1
+let sink_least = 1
+let side_most = 0
+let unread_total = 0
+set sink_first = xm$&sink_p
+set sink_second = xm$&sink_n
 let case = 0
 while case < 5
   let code = codes[case]
@@ -134,16 +142,60 @@ while case < 5
   let vds = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
   let switches = min(switches, vds - vdsat)
+
+  * stage-1 follower sinks against the dac current into either side
+  * The merged core keeps Magic's device names, so make build looks the sinks up by their
+  * terminals (tools/sink_probes.tcl).
+  let unread = 0
+  let first = 1e9
+  let second = 1e9
+  let first = @m.xdut.xcore.{$sink_first}.msky130_fd_pr__nfet_01v8[id]
+  let second = @m.xdut.xcore.{$sink_second}.msky130_fd_pr__nfet_01v8[id]
+  let unread = unread + (abs(first) gt 1e8) + (abs(second) gt 1e8)
+  let sinks = min(abs(first), abs(second))
+  let outp_current = 0
+  let outn_current = 0
+  foreach bit 0 1 2 3 4 5
+    let current = 1e9
+    let current = @m.xdut.xdac.xmsp{$bit}.msky130_fd_pr__pfet_01v8[id]
+    let unread = unread + (abs(current) gt 1e8)
+    let outp_current = outp_current + abs(current)
+    let current = 1e9
+    let current = @m.xdut.xdac.xmsn{$bit}.msky130_fd_pr__pfet_01v8[id]
+    let unread = unread + (abs(current) gt 1e8)
+    let outn_current = outn_current + abs(current)
+  end
+  let current = 1e9
+  let current = @m.xdut.xdac.xmss.msky130_fd_pr__pfet_01v8[id]
+  let unread = unread + (abs(current) gt 1e8)
+  let outn_current = outn_current + abs(current)
+  let side = max(outp_current, outn_current)
+  set sinks_v = "$&sinks"
+  set side_v = "$&side"
+  set unread_v = "$&unread"
+  echo sink currents $&first $&second, dac current into outp $&outp_current and outn $&outn_current at code $code_v
+
   set cells_v = "$&cells"
   set switches_v = "$&switches"
   setplot $results
   destroy $point
   let cell_margin = min(cell_margin, $cells_v)
   let switch_margin = min(switch_margin, $switches_v)
+  let sink_least = min(sink_least, $sinks_v)
+  let side_most = max(side_most, $side_v)
+  let unread_total = unread_total + $unread_v
   let case = case + 1
 end
 let cell_margin_mv = 1000 * cell_margin
 let switch_margin_mv = 1000 * switch_margin
 print cell_margin_mv switch_margin_mv
+
+* left unprinted when a sink or a switch could not be read
+if unread_total < 0.5
+  let sink_ratio = sink_least / side_most
+  print sink_ratio
+else
+  echo stage-1 follower sinks or dac switches not found
+end
 .endc
 .end
