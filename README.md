@@ -20,7 +20,7 @@ no offset-cancellation loop, so its group delay is flat down to DC.
                                  raklim_cal  <-- dec -- strongarm <-- rc_lpf <--------------------------------+
         short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
  ibias (100 uA at 27 C, PTAT over res_high_po) -> la_bias -> vbl, vbd, vbn (stage tails, driver tail, sinks)
- itrim (35 uA at 27 C, a third PTAT, over res_high_po) -> la_bias -> vbp (trim_dac)
+ itrim (35 uA at 27 C, a third PTAT, over res_high_po) -> la_bias -> vbp (trim_dac), vbs (stage-1 follower sinks)
 ```
 
 ## Results
@@ -96,37 +96,51 @@ testbench of `signoff/raklim.toml` simulates its extracted netlist.
 | Cell | Ports | Function |
 |---|---|---|
 | rx_term | vdd vss vtt inp inn short | 50 ohm from each input to vtt, native nfet short across the inputs |
-| ch_stage | vdd vss inp inn outp outn xp xn vbn vbl | Cherry-Hooper stage with follower feedback and a cascoded second pair |
+| ch_stage | vdd vss inp inn outp outn xp xn vbn vbl vbs | Cherry-Hooper stage with follower feedback and a cascoded second pair, its feedback-follower sinks on vbs |
 | ls_follower | vdd vss inp inn outp outn vbn | level-shifting source followers |
 | cml_driver | vdd vss inp inn outp outn vbd | differential pair with poly loads |
 | trim_dac | vdd vss vbp code5 .. code0 search outp outn | 6-bit binary PMOS current-steering DAC, and one unit that moves it half a step down while search is high |
 | rc_lpf | vss inp inn outp outn | series res_high_po and MIM capacitor a side |
 | strongarm | vdd vss inp inn clk dec | StrongARM latch with a NAND set-reset latch |
-| la_bias | vdd vss ibias itrim vbn vbl vbd vbp | ibias mirrored up four times into three NMOS diodes (sinks, stage tails, driver tail), PMOS diode for itrim |
+| la_bias | vdd vss ibias itrim vbn vbl vbd vbp vbs | ibias mirrored up four times into three NMOS diodes (sinks, stage tails, driver tail), PMOS diode for itrim, six trim units into the diode of the stage-1 feedback-follower sinks |
 
 The ports of raklim are vdd, vss, vtt, inp, inn, outp, outn, ibias, itrim,
 code5 to code0, cmp_clk, short and dec. trim_dac outp is wired to stage-1 xn,
 so raising the code raises v(outp) - v(outn). The offset sense path takes its
 own ls_follower, so the low-pass capacitors stay off the signal path.
 
-Every tail and sink mirrors one of three NMOS diodes in la_bias, each fed
-0.4 mA from ibias mirrored up four times, so that every gate line charges within
-the reset. The stage tails mirror the 768/0.5 diode on vbl, at a density low
-enough that their Vdsat stays near 60 mV at tt, because 2kT/q adds to it hot.
-The driver tail mirrors a diode of the same density on vbd, a line of its own,
-because on vbl its gate overlap carried the driver's common mode into every
-stage tail and put a group delay step near 10 MHz. The follower sinks mirror the
-64/0.5 diode on vbn at four times that density: they have headroom to spare,
-and their smaller drains keep the follower outputs fast. The
-trim cells mirror a PMOS diode fed by itrim, so the step (2 Iu / gm1) follows
-the ratio of two voltages over the same resistor type. itrim is a third PTAT
-because gm1 of the moderately inverted input pair falls more slowly than 1/T.
-The trim cells are 4/4 devices, whose Vdsat is about 0.22 V at tt. Their
-switches are driven between vdd and a low level that trim_dac makes for itself,
-one switch Vsg below a resistor drop under vdd, so every cell drain sits about
-0.4 V below vdd at tt and the switches keep the rest of the headroom to the
-stage-1 drains. Both stay saturated at every corner and crossing, and the dac
-testbench prints the smallest margin of each.
+Every tail and sink but the stage-1 feedback-follower sinks mirrors one of three
+NMOS diodes in la_bias, each fed 0.4 mA from ibias mirrored up four times, so
+that every gate line charges within the reset. The stage tails mirror the
+768/0.5 diode on vbl, at a density low enough that their Vdsat stays near 60 mV
+at tt, because 2kT/q adds to it hot. The driver tail mirrors a diode of the same
+density on vbd, a line of its own, because on vbl its gate overlap carried the
+driver's common mode into every stage tail and put a group delay step near 10
+MHz. The other follower sinks mirror the 64/0.5 diode on vbn at four times that
+density: they have headroom to spare, and their smaller drains keep the follower
+outputs fast. The trim cells mirror a PMOS diode fed by itrim, so the step (2 Iu
+/ gm1) follows the ratio of two voltages over the same resistor type. itrim is a
+third PTAT because gm1 of the moderately inverted input pair falls more slowly
+than 1/T. The trim cells are 4/4 devices, whose Vdsat is about 0.22 V at tt.
+Their switches are driven between vdd and a low level that trim_dac makes for
+itself, one switch Vsg below a resistor drop under vdd, so every cell drain sits
+about 0.4 V below vdd at tt and the switches keep the rest of the headroom to
+the stage-1 drains. Both stay saturated at every corner and crossing, and the
+dac testbench prints the smallest margin of each.
+
+The stage-1 feedback-follower sinks mirror a diode of their own on vbs, which
+six trim units from vbp feed. At a large input the follower on the side whose
+input device is off carries only its sink, while the trim DAC still puts up to
+63 units into that pair drain and through Rf into the follower's source. A sink
+smaller than that current lets the follower cut off and the drain creep up over
+tens of nanoseconds, which delays each edge by the length of the run before it.
+A PTAT sink on vbn would fall furthest below the nearly flat DAC current cold,
+so these sinks follow the trim reference and carry at least 1.5 times the DAC's
+full scale into one side at every corner (sink_ratio of the dac testbench). The
+diode is 0.64/0.5, at the sinks' length and as narrow as the corners allow,
+because every unit on vbp slows its settling in the reset. At 0.42 um the kit's
+width-dependent threshold moved the mirror ratio from 23 to 32 over the corners.
+The sinks of stages 2 and 3 see no DAC current and stay on vbn.
 
 The search logic `rtl/raklim_cal.sv` holds the code at 32 in reset, then sets
 each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
@@ -176,6 +190,10 @@ and mismatch area of the drawn fingers, and with each resistor's heads put back
 as fixed resistors, as the resistive extraction has them. `make merge-check`
 and `make resistive-check` compare it with Magic's per-finger netlist and with
 the resistive extraction; their tables are in the datasheet.
+Magic numbers the devices of the merged netlist afresh whenever the layout
+changes, so `make build` also writes `build/extracted/la_core_sinks.inc`, the
+numbers of the stage-1 feedback-follower sinks found by their terminals
+(`tools/sink_probes.tcl`), which the dac testbench reads.
 
 `make layout` draws `build/layout/la_core.gds` and runs
 `signoff run signoff/la_core.toml`: DRC in KLayout and Magic, LVS, extraction
@@ -255,7 +273,7 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 | stab | phase_margin_deg and loop_peak_db, worst of the three stages opened at both follower gates, by voltage and current injection; 180 degrees when the loop gain stays under 0 dB |
 | noise | vn_uvrms referred to the pins, integrated to 2 GHz, an estimate from .noise |
 | eye | swing_mvppd, eye_pct and bit_errors of PRBS7 at 10 mVppd, bit_ps 500 by default |
-| dac | step_mv, the signed largest step between adjacent codes referred to the pins, range_mv, from code 32 to the nearer end, cell_margin_mv (smallest Vsd over Vdsat of every trim cell) and switch_margin_mv (the same for the switches that are on), both at codes 0, 31, 32 and 63 and at code 32 while searching |
+| dac | step_mv, the signed largest step between adjacent codes referred to the pins, range_mv, from code 32 to the nearer end, cell_margin_mv (smallest Vsd over Vdsat of every trim cell) and switch_margin_mv (the same for the switches that are on), both at codes 0, 31, 32 and 63 and at code 32 while searching, and sink_ratio, the smallest stage-1 feedback-follower sink current over the largest DAC current into one side at the same codes |
 | cmp | offset_mv of one comparator sample, behind the real sense path at its common mode |
 | cal | offset_untrimmed_mv, final_code, offset_residual_mv, bit_errors and idd_ma of the whole circuit with the logic through d_cosim, far end at +2 mV during the search |
 | trim | offset_residual_mv and final_code of a trim alone, far end at -2 mV, reset released 200 ns after the biases |
