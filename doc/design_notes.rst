@@ -485,3 +485,25 @@ reference is now a third PTAT instead of a quarter (0.994 to 1.005 over 8
 samples). No itrim level holds the range at the ff high-resistor crossings and
 the step at the slow cold crossing together, so that item stays open.
 
+
+Stage-1 follower cut off by the trim current
+--------------------------------------------
+
+At 800 mVppd in, the stage-1 feedback follower on the side whose input device
+was off cut off. Its sink (10/0.5 on vbn, about 62 uA at tt) was smaller than
+the trim current into that side (about 70 uA at code 32, 139 uA at the code
+ends), so the follower's source and the pair drain crept up by about 300 mV in
+35 ns until the trim cells left saturation. Each edge came later the longer
+the run before it, and the PRBS7 zero crossings spread over 55 ps at tt and
+117 ps at fs_cold on the merged netlist. A larger sink on the PTAT vbn would
+have to be sized cold, where the nearly flat trim current is largest against
+it, and would then carry about 1.6 times as much hot. The stage-1 sinks now
+mirror a 0.64/0.5 diode on a line of their own (vbs), fed by six trim units
+from vbp, and carry 1.64 to 1.99 times the trim full scale over the corners.
+A 0.42 um diode needed only four units, but its mirror ratio moved from 23 to
+32 over the corners and left 1.50 at ff_cold. The zero crossings at 800 mVppd
+now spread over 16.4 ps at tt and 11.7 ps at fs_cold, the off-side follower
+source stays within 73 mV of its swing, and the edge delay no longer grows
+with runs longer than about four bits. The stage-1 second tail gives up about
+12 mV of margin to the larger follower Vgs, and the gain falls by 0.5 dB at tt
+and 0.9 dB at fs_cold while the bandwidth rises by 2 to 4%.
