@@ -486,37 +486,6 @@ heads as fixed resistors. Its run of 2026-12-22 on the final circuit:
 
 Every figure agrees within 0.1% except the bandwidth at fs_cold (0.11%).
 
-``make resistive-check`` runs ac at tt and fs_cold on the whole chain with
-la_core from its resistive extraction (rails, wiring and resistor heads) and
-on the merged netlist. Its run of 2026-12-22 on the final circuit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Resistive, tt
-     - Merged, tt
-     - Resistive, fs_cold
-     - Merged, fs_cold
-   * - Gain dB
-     - 41.80
-     - 41.14
-     - 35.20
-     - 34.37
-   * - Bandwidth GHz
-     - 2.056
-     - 1.977
-     - 2.152
-     - 2.048
-   * - GDV ps
-     - **35.97**
-     - 15.15
-     - **34.42**
-     - 13.82
-
-The two disagree by more than 0.5 dB, 2 ps and, at fs_cold, 5% of bandwidth,
-and the resistive figure misses the 25 ps row. The cause is the vdd network
-(see the design notes), and the item is listed in ``signoff/pending``.
 
 ``signoff/drawn_chain.toml`` runs the same ac testbench on the whole chain with
 la_core from its resistive extraction at the five corners, and the table below

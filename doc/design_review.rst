@@ -9,7 +9,9 @@ while the first cut was simulated, and findings 16 to 30 come from a second
 review of the plan and of the first cut, in which the suspect cases were
 simulated, and from the work that followed it. Findings 31 to 41 come from the
 review of the drawn core, of the plan as changed after it, and of a resistive
-extraction of the core.
+extraction of the core. Findings 42 to 50 come from the whole chain run on
+that resistive extraction, an 800 mVppd input probed inside stage 1, and a
+second review of the plan after them.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +395,7 @@ extraction of the core.
        back as fixed resistors, as the resistive extraction has them. The
        resistors are 4 to 8 um wide, so the heads are smaller against the
        bodies.
-     - core_gain row on the resistive extraction; ``make resistive-check``
+     - core_gain row on the resistive extraction; ``signoff/drawn_chain.toml``
        (the whole chain on the resistive extraction against the merged
        netlist at tt and fs_cold, recorded)
    * - 41
@@ -404,7 +406,97 @@ extraction of the core.
      - serious
      - As finding 40. The stab testbench opens the loops in copies of the
        schematic, whose values are the drawn values, bodies and heads.
-     - gdv and stability rows at every corner; ``make resistive-check``
+     - gdv and stability rows at every corner; ``signoff/drawn_chain.toml``
+   * - 42
+     - On la_core's resistive extraction the whole chain's group delay varied
+       by 35.9 ps at tt, 46.0 at ss_cold, 48.6 at ss_hot, 26.8 at ff_cold and
+       34.4 at fs_cold, where the merged netlist gave 15.2 and 19.3 ps at tt
+       and ss_cold. About 20 ps at ss_cold came from the 81.5 ohm between the
+       taps tp and tn and the feedback followers' gates (32 fingers of 10 um,
+       each contacted at one end, and 18.5 ohm of wiring) and about 7 ps from
+       R1's heads.
+     - serious
+     - Every short gate is contacted at both ends (poly bars join the two
+       fingers of a unit at each end), the feedback followers are 80 fingers
+       of 4 um, and each tap leaves through a via array onto wide metal
+       (9.5 ohm from tap to gates as extracted). The whole chain runs in CI on
+       the resistive extraction.
+     - gain, bandwidth and gdv rows of ``signoff/drawn_chain.toml`` at every
+       corner
+   * - 43
+     - The reason first given for that excess, the one vdd strap coupling the
+       stages, was not reproduced. Shorting every piece of vdd also removed
+       R1's vdd-side heads (22.9 of its 67.6 ohm) and moved the gain by
+       0.58 dB. With the vdd metal alone shorted the variation stayed at
+       46.0 ps and the gain moved by 0.006 dB.
+     - moderate
+     - An experiment changes one thing and shows that it did, for example by
+       the gain at 1 MHz, which must not move where only metal is shorted.
+       The design note is corrected and the item left the pending list.
+     - rows of ``signoff/drawn_chain.toml``
+   * - 44
+     - The merged netlist carried each R1 head as 18.64 ohm, measured to the
+       contact row's metal1. Measured to the strap it was 22.9 and 22.4 ohm,
+       so R1 was 67.6 ohm as drawn against 60 designed, two thirds of it head.
+     - moderate
+     - Heads are measured to the metal that the wiring uses
+       (``tools/wire_ohms.py`` on the resistive extraction), each body is set
+       so that body and heads give the designed value, and R1 is 16 um wide.
+     - agreement table of the merged netlist and the resistive extraction at
+       every corner, in the datasheet from the same CI run
+   * - 45
+     - At 800 mVppd the stage-1 feedback follower on the side whose input
+       device was off cut off, because its 62 uA sink was smaller than the
+       trim current into that side (70 uA at code 32, up to 139 uA). The pair
+       drain crept up by about 300 mV in 35 ns, and the PRBS7 zero crossings
+       spread over 55 ps at tt and 117 ps at fs_cold.
+     - serious
+     - The stage-1 sinks mirror a diode on their own line (vbs) fed by six
+       trim units from vbp, so they follow the trim current over temperature
+       and carry 1.64 to 1.99 times its full scale into one side.
+     - eye, bit-error and spread rows at 400 and 800 mVppd at every corner;
+       sink_ratio row (dac testbench)
+   * - 46
+     - Without the loops' series resistance their peaking went too: with the
+       follower gate path shorted the resistive chain gave 1.44 GHz at
+       ss_cold, under the specification's 1.5 GHz.
+     - serious
+     - Bandwidth is judged on the resistive extraction as well as on the
+       merged netlist, and the stage tails and resistor set were solved again
+       on the drawn netlist.
+     - bandwidth row of ``signoff/drawn_chain.toml``; bandwidth_margin
+   * - 47
+     - Contacting the followers' 10 um fingers at both ends would still leave
+       about 27 ohm of gate as Magic extracts it, because it lumps each
+       finger's poly at the finger's middle, and ss_cold near 37 ps.
+     - serious
+     - 80 fingers of 4 um contacted at both ends: 6.6 ohm of gate and
+       2.9 ohm of wiring from tap to gates as extracted.
+     - gdv row of ``signoff/drawn_chain.toml``
+   * - 48
+     - With the gate path shorted the resistive chain still gave 25.6 ps and
+       1.44 GHz at ss_cold. The rest of the signal wiring cost about 11% of
+       bandwidth, which the merged netlist did not hold.
+     - serious
+     - WIRING_FIX
+     - bandwidth and gdv rows of ``signoff/drawn_chain.toml``; agreement
+       table
+   * - 49
+     - Sinks on the PTAT vbn sized to exceed the trim full scale cold would
+       carry about 1.6 times as much hot with low resistors, and their
+       follower Vgs would come out of the stage-1 second tail's margin.
+     - moderate
+     - The stage-1 sinks follow the trim reference, so the ratio holds cold
+       without the hot excess. The stage-1 second tail gives up about 12 mV.
+     - sink_ratio row; tail_margin row at every corner
+   * - 50
+     - CI took 157 CPU minutes, and the drawn chain's resistive run and the
+       overload eyes add about 25, over the 180 allowed.
+     - moderate
+     - The comparator and held-trim testbenches find each null with a coarse
+       dc sweep and a fine one around it, which gives the same figures in a
+       third of the time (a dc point of the whole circuit costs about 0.2 s).
+     - ``time bash .ci/run`` on a fresh clone, recorded in the README
 
 Untrimmed offset over 50 samples
 --------------------------------
