@@ -449,20 +449,31 @@ the driver loads from 115 to 100 ohm 2.3% for 1.1 dB. Rf is 254 ohm, which
 keeps 34.4 dB at fs_cold, and the bandwidth is 1.56 GHz at ss_cold, under the
 design's own 1.65 GHz row, which stays open.
 
-Group delay of the drawn core with its vdd network
---------------------------------------------------
+Group delay of the drawn core: gate and tap resistance
+------------------------------------------------------
 
-The whole chain with la_core from its resistive extraction gave 36.0 ps of
-group delay variation at tt and 34.4 ps at fs_cold, where the merged netlist
-gives 15.2 and 13.8 ps, with a delay 48 ps longer at 1 MHz, 0.3 to 0.5 dB of
-peaking in each stage and 4 to 5% more bandwidth. Shorting the pieces of vdd
-in that netlist brought it to 20.4 ps and 1.64 GHz at tt, while shorting those
-of vss changed nothing. The loads and followers of all three stages return
-their differential currents through the one metal4 vdd strap, whose
-resistance couples the stages, so the chain has a loop through its supply.
-The rest, from 15.2 to 20.4 ps and 1.98 to 1.64 GHz, comes from the signal
-wiring. A supply that reaches each stage on its own, and shorter follower
-outputs, are not drawn yet, and the item stays open in signoff/pending.
+The whole chain with la_core from its resistive extraction varied in group
+delay by 35.9 ps at tt, 46.0 ps at ss_cold, 48.6 ps at ss_hot, 26.8 ps at
+ff_cold and 34.4 ps at fs_cold, against 15.2 and 19.3 ps for the merged
+netlist at tt and ss_cold. This was first put down to the one vdd strap
+coupling the stages, but that run shorted every piece of vdd, which also
+shorted R1's vdd-side heads (22.9 of its 67.6 ohm) and moved the gain by
+0.58 dB. With the vdd metal alone shorted, keeping every piece that touches a
+device terminal, the variation stayed at 46.0 ps and the gain at 1 MHz moved
+by 0.006 dB. The p and n loads of a stage land on one strap node, so the
+follower drains see 1.4e-5 of the signal across the strap.
+
+Shorting one class of extracted resistance at a time at ss_cold put about
+20 ps on the 81.5 ohm between the taps tp and tn and the feedback followers'
+gates, and about 7 ps on R1's heads. The kit's generator contacts a 0.15 um
+finger at one end only, alternating top and bottom, and Magic lumps each
+finger's poly as one resistor to its middle (about 1.8 kohm for a 10 um
+finger). Every short gate now has poly bars that join the two fingers of a
+unit at both ends, the feedback followers are 80 fingers of 4 um, and each
+tap leaves its resistor through a via array onto wide metal. The tap to its
+gates measures 9.5 ohm as extracted (6.6 ohm of gate and 2.9 ohm of wiring),
+and the variation at ss_cold fell to 23.2 ps with the wiring of that
+revision.
 
 Trim cells and switches out of saturation
 -----------------------------------------
@@ -508,3 +519,31 @@ after seven bits comes at most 2 ps later than one after five, where it came
 10 ps later at tt before. The stage-1 second tail gives up about
 12 mV of margin to the larger follower Vgs, and the gain falls by 0.5 dB at tt
 and 0.9 dB at fs_cold while the bandwidth rises by 2 to 4%.
+
+
+Resistor heads measured to the wrong metal
+------------------------------------------
+
+The merged netlist carried each head of R1 as 18.64 ohm, measured from the
+body to the contact row's metal1. The wiring leaves on the metal2 track above
+it, and measured there the heads were 22.9 and 22.4 ohm, so R1 was 67.6 ohm
+as drawn against 60 ohm designed, two thirds of it head. The heads are now
+measured to the metal that the wiring uses, as the star point where the paths
+to the devices on that net part (``tools/wire_ohms.py`` on the resistive
+netlist), and each body is drawn so that body and heads give the designed
+value. R1 is 16 um wide. Its heads do not fall as one over the width, because
+about 8 ohm of each end is contact and strap, so they stay near half of R1,
+and a wider R1 buys little more.
+
+Comparator and held-trim benches over the CI budget
+---------------------------------------------------
+
+The comparator testbench took about 3 CPU minutes a sample, 20 samples in CI,
+and 185 s of it went on one dc sweep of the whole circuit at 0.1 mV steps over
+80 mV, about 0.2 s a point. The held-trim testbench spent most of its time the
+same way. Both now find each null with a coarse sweep and a fine one over a
+window around its crossing, at the old fine step. On two samples each, the
+offsets, codes, residuals and step ratios came out the same to the printed
+digits, in about a third of the time. The dac testbench also spends its time
+in dc points (about 0.12 s a point) and not in re-parsing the circuit for
+each code: the code sources altered in place gave the same run time.
