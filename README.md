@@ -187,10 +187,13 @@ drawn short by the two heads of `layout/heads.tcl`, measured in Magic's
 resistive extraction from the body to the metal that the wiring uses, so the
 drawn resistor measures its netlist value there.
 LVS compares the drawn bodies with `build/lvs/ch_stage.spice`, which
-`tools/as_drawn.tcl` writes, and so `signoff sim --schematic` on a
-configuration that holds the drawn core simulates the bodies without their
-heads. The stab testbench opens the loops in copies of `spice/ch_stage.spice`,
-whose values are the drawn values.
+`tools/as_drawn.tcl` writes. signoff takes one schematic a cell for LVS and
+for schematic runs, so `signoff sim --schematic` on a configuration that holds
+the drawn core simulates the bodies without their heads, which is not the
+designed circuit (listed in `signoff/pending`). The designed circuit on its
+schematics is `tb/schematic.toml` (`make schematic`). The stab testbench opens
+the loops in copies of `spice/ch_stage.spice`, whose values are the designed
+values.
 
 The whole-circuit testbenches simulate `build/extracted/la_core_merged.spice`:
 the capacitance-only extraction of `layout/extract.toml` with the fingers of
@@ -198,8 +201,12 @@ each device merged by `tools/merge_fingers.tcl` into one finger with m and mult
 equal to the finger count, which keeps the kit's width-dependent corner shift
 and mismatch area of the drawn fingers, and with each resistor's heads put back
 as fixed resistors, as the resistive extraction has them. `make merge-check`
-and `make resistive-check` compare it with Magic's per-finger netlist and with
-the resistive extraction; their tables are in the datasheet.
+compares it with Magic's per-finger netlist. `signoff/drawn_chain.toml` runs
+the whole chain's ac testbench in CI with la_core from its resistive
+extraction (rails, gates, heads and wiring as drawn) at the five corners, with
+the gain, bandwidth and group delay rows of the specification. The merged
+netlist must agree with it within 0.5 dB, 5% of bandwidth and 2 ps, and the
+datasheet tables the two side by side from the same run.
 Magic numbers the devices of the merged netlist afresh whenever the layout
 changes, so `make build` also writes `build/extracted/la_core_sinks.inc`, the
 numbers of the stage-1 feedback-follower sinks found by their terminals
@@ -239,7 +246,7 @@ Other targets:
 | `make offset-sweep` | untrimmed offset over 50 mismatch samples at tt, into `build/offset-sweep` |
 | `make crossings` | ac, stab, dac, eye, cal and short at the crossings of `tb/crossings.toml`, outside CI, into `build/crossings` |
 | `make merge-check` | ac and eye at ss_cold and fs_cold on the merged netlist and on Magic's per-finger netlist, outside CI, into `build/merge-check` |
-| `make resistive-check` | ac at tt and fs_cold on the whole chain with la_core from its resistive extraction and on the merged netlist, outside CI, into `build/resistive-check` |
+| `make schematic` | ac and eye at the five corners on the designed schematics (`tb/schematic.toml`), every resistor at its whole value, outside CI, into `build/schematic` |
 | `make test` | builds the logic, the loop-break copies and the layout, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` |
 
 `make stage GAIN=3.2 SWING=0.4` printed this on 2026-12-22 (schematic of
