@@ -191,7 +191,7 @@ proc draw_stage {} {
             feedback [list $fp $fn] feedback_sides [list $xl $spine_feedback] \
             tap [list $tp $tn] tap_sides [list $ol $spine_load] supply [lindex [terminals xr1p] 0]]]
     foreach row [pair_rows $devices xm1 xm2 1 1 [dict create common [list $s1 LR] a [list $xp $xl] \
-            b [list $xn $spine_feedback] gate_a [list $inp L] gate_b [list $inn R]]] {
+            b [list $xn $spine_feedback] gate_a [list $inp L] gate_b [list $inn R] light 1]] {
         stack_fet $row
     }
 
@@ -259,8 +259,14 @@ foreach {tag cell nets} $chain {
             lappend order {*}[lmap local {xp xn} {net $local}]
             lappend signals {*}[lmap local {outp outn} {net $local}]
             lappend late {*}[lmap local {tp tn fp fn s1 s2} {net $local}]
-            foreach local {s1 s2 fp fn tp tn xp xn outp outn} {
+            foreach local {s1 s2 fp fn tp tn} {
                 dict set widths [net $local] 1.2
+            }
+            foreach local {xp xn} {
+                dict set widths [net $local] 0.5
+            }
+            foreach local {outp outn} {
+                dict set widths [net $local] 0.6
             }
             foreach local {cp cn} {
                 dict set widths [net $local] 0.8

@@ -297,8 +297,9 @@ proc lay::fet_row {row x y} {
     if {$common_height < 0.3} {
         error "fingers of $width um are too narrow for three tracks"
     }
-    # 0.8 um where the fingers allow, for two vias a column and at the lines
-    set own [expr {$width / 2.0 - 1.15 - $common_height / 2.0 >= 0.3 ? 0.8 : 0.4}]
+    # 0.8 um where the fingers allow, for two vias a column and at the lines.
+    # a row marked light keeps 0.4 um, as its drains load a high-impedance net
+    set own [expr {$width / 2.0 - 1.15 - $common_height / 2.0 >= 0.3 && ![dict exists $row light] ? 0.8 : 0.4}]
     set levels [dict create \
         [lindex [dict get $row a] 0] [list [expr {$y + $width / 2.0 - 0.35 - $own / 2.0}] $own] \
         $common [list $y $common_height]]

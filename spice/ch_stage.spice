@@ -2,8 +2,8 @@
 .subckt ch_stage vdd vss inp inn outp outn xp xn vbn vbl vbs
 
 * input pair
-xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86   ; 12 um2 of gate for the untrimmed offset, near weak inversion
-xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86
+xm1 xp inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   ; 12 um2 of gate for the untrimmed offset, near weak inversion
+xm2 xn inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xm1t s1 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; low density as the second tail, because the follower level leaves it little headroom hot
 
 * feedback resistors
@@ -12,8 +12,8 @@ xrfp fp xp sky130_fd_pr__res_generic_po w=8 l=42.16   ; rf 254 ohm, 8 um wide be
 xrfn fn xn sky130_fd_pr__res_generic_po w=8 l=42.16
 
 * second pair, cascoded
-xm3 cp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=20 ad=9.28 as=10.208 pd=69.8 ps=76.78   ; wide enough to win back the headroom that rf and the cascode take
-xm4 cn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=20 ad=9.28 as=10.208 pd=69.8 ps=76.78
+xm3 cp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22   ; wide enough to win back the headroom that rf and the cascode take
+xm4 cn xn s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xm3c outp vdd cp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   ; takes the miller capacitance off xp
 xm4c outn vdd cn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xm3t s2 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; low density, because 2kT/q adds to vdsat hot
