@@ -10,6 +10,13 @@
 namespace eval heads {
     variable sheet 48.2
     variable table {4 40.94 8 24.96 16 15.49}
+
+    # Ohms from the sources of one half of a stage's pair (s1 for the input
+    # pair, s2 for the second) to the point where its wiring meets the other
+    # half's, the mean of the two halves. The differential current runs
+    # through it, so it degenerates each half, and the merged netlist puts it
+    # back beside the pair's sources (tools/wire_ohms.py prints it).
+    variable sources {s1 1.48 s2 1.86}
 }
 
 # per end, linear in 1/w between the measured widths
@@ -35,4 +42,13 @@ proc heads::ohms {width} {
 proc heads::length {width} {
     variable sheet
     return [expr {2.0 * [ohms $width] * $width / $sheet}]
+}
+
+# source wiring of one half of a pair, by the stage's local tail net
+proc heads::source_ohms {local} {
+    variable sources
+    if {![dict exists $sources $local]} {
+        return {}
+    }
+    return [dict get $sources $local]
 }

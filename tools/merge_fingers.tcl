@@ -10,7 +10,10 @@
 # (layout/heads.tcl), as Magic's resistive extraction has them, because the
 # capacitance-only extraction gives the body alone. Inner nets that Magic
 # names instance_net are named instance.net as in the schematic's hierarchy,
-# so one probe serves both views. Capacitors are kept as Magic wrote them.
+# so one probe serves both views. The source end of each half of a stage's
+# pair is moved onto a node of its own, joined to the tail net through the
+# wiring that the two halves' sources share in Magic's resistive extraction
+# (layout/heads.tcl), which degenerates each half. Capacitors are kept as Magic wrote them.
 # --keep-fingers writes every finger as its own device with the same heads
 # and names, for comparing the merged netlist with Magic's.
 
@@ -142,6 +145,7 @@ proc merge {lines instances {keep 0}} {
 
     set index 0
     set result {}
+    set joined {}
     foreach item $output {
         lassign $item kind value
         if {$kind eq "line"} {
@@ -152,11 +156,37 @@ proc merge {lines instances {keep 0}} {
         set device [dict get $devices $value]
         set fingers [dict get $device fingers]
         set junctions [lmap part {ad as pd ps} {expr {[dict get $device $part] / $fingers}}]
+        set nets [dict get $device nets]
+        lassign [source_node $nets] at node ohms
+        if {$at ne ""} {
+            set tail [lindex $nets $at]
+            lset nets $at $node
+            if {$node ni $joined} {
+                lappend joined $node
+                lappend result [format "Rsource_%s %s %s %.6g" [string map {. _} $node] $node $tail $ohms]
+            }
+        }
         lappend result [format "Xm%d %s %s w=%.6g l=%.6g nf=1 m=%d mult=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-            $index [join [dict get $device nets]] $model $width $length $fingers $fingers {*}$junctions]
+            $index [join $nets] $model $width $length $fingers $fingers {*}$junctions]
         incr index
     }
     return $result
+}
+
+# a pair half has one end on a stage's s1 or s2 and the other off vss (the
+# tails sit between those nets and vss) and off its own net (the dummies). returns the end's place, its own
+# node and the ohms to the tail net, or nothing.
+proc source_node {nets} {
+    lassign $nets drain - source
+    foreach at {0 2} end [list $drain $source] other [list $source $drain] {
+        if {[regexp {^[^.]+\.(s[12])$} $end -> local] && $other ni [list vss $end]} {
+            set ohms [heads::source_ohms $local]
+            if {$ohms ne ""} {
+                return [list $at ${end}_$other $ohms]
+            }
+        }
+    }
+    return {}
 }
 
 proc slurp {path} {

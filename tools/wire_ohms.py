@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Resistor heads and follower gate paths of one stage in la_core's resistive extraction.
+"""Resistor heads, pair source wiring and follower gate paths of one stage in la_core's resistive extraction.
 
 Run with $PYTHON_EXE on the la_core netlist that a configuration with
 parasitics = "rc" simulates, for example
@@ -71,6 +71,23 @@ class Net:
         return numpy.linalg.solve(merged, drive)[0]
 
 
+    def spread(self, one, two):
+        """Mean voltage of the nodes of one less that of two, with a unit current shared
+        equally among the nodes of one and taken out equally from those of two."""
+        size = len(self.index)
+        current = numpy.zeros(size)
+        for node in one:
+            current[self.index[node]] += 1.0 / len(one)
+        for node in two:
+            current[self.index[node]] -= 1.0 / len(two)
+        ground = self.index[two[0]]
+        keep = [place for place in range(size) if place != ground]
+        volts = numpy.zeros(size)
+        volts[keep] = numpy.linalg.solve(self.matrix[numpy.ix_(keep, keep)], current[keep])
+        return (numpy.mean([volts[self.index[node]] for node in one])
+                - numpy.mean([volts[self.index[node]] for node in two]))
+
+
 def star(net, centre, one, two):
     """Resistance from centre to the point where its paths to one and to two part."""
     return (net.ohms(centre, one) + net.ohms(centre, two) - net.ohms(one, two)) / 2
@@ -118,6 +135,26 @@ def main(path, stage):
     print("resistor  w  end  head ohms")
     for name, width, end, ohms in rows:
         print(f"{name}  {width}  {end}  {ohms:.2f}")
+
+    # pair sources. each finger carries an equal share of the differential
+    # current, which degenerates it by its own source's voltage; tying the
+    # fingers together would give less than half of that
+    for local in ("s1", "s2"):
+        name = f"xs{stage}_{local}"
+        halves = {}
+        for nodes, model, _ in devices:
+            if not model.startswith("nfet"):
+                continue
+            drain, gate, source = nodes[:3]
+            ends = [node for node in (drain, source) if net_of(node) == name]
+            others = {net_of(node) for node in (drain, source)} - {name}
+            if len(ends) == 1 and others and others != {"vss"}:
+                halves.setdefault(net_of(gate), []).extend(ends)
+        if len(halves) != 2:
+            raise SystemExit(f"{name}: found the sources of {len(halves)} pair halves")
+        one, two = halves.values()
+        ohms = net(name).spread(one, two) / 2
+        print(f"{name}: each half of the pair, {len(one)} and {len(two)} fingers, {ohms:.2f} ohms of source wiring")
 
     # tap to follower gates, and the gates alone with the rest of the net tied
     path_ohms = star(net(tp), gates, [r1[tp]], [r2[tp]])
