@@ -151,16 +151,20 @@ itself. Each stage is mirrored about its centre line, the pairs are
 interdigitated or cross-coupled between dummies, each tail and each cascode
 stands in a row of its own between dummies, and the load and feedback
 resistors of both sides stand side by side between dummies. The core is
-101.8 um by 780.9 um.
+101.8 um by 762.4 um.
 
 The kit contacts a gate shorter than 0.26 um at one end only, top and bottom
 in turn, and Magic's resistive extraction gives each finger's poly as one
 resistor to its middle. Each unit of two fingers therefore gets a poly bar at
 both ends, so that every finger is fed from both ends. The feedback followers
 stand on 80 fingers of 4 um, whose gates extract at 6.6 ohm, and each tap
-reaches them through 2.9 ohm of wiring on metal3 over the rows. The nets of
-the follower loops and the stage outputs run on metal3 lines 1.2 um wide, and
-the follower outputs, the longest nets of the core, on lines 1.6 um wide.
+reaches them through 2.9 ohm of wiring on metal3 over the rows. Both pairs of
+a stage stand on 16 fingers, and the input pair's drain tracks are 0.4 um
+tall, to keep capacitance off xp and xn. The nets of the follower loops run
+on metal3 lines 1.2 um wide, xp and xn on lines 0.5 um wide, the stage
+outputs on 0.6 um and the follower outputs, the longest nets of the core, on
+1.6 um. The follower outputs stay wide because their wiring and the input
+pairs' gates cost about 4% of bandwidth in the resistive extraction.
 
 Power runs along the whole height on straps of 69.4 um, vss on metal5 and vdd
 on metal4, with both pins at half height, where the core must be fed. signoff's
@@ -183,7 +187,13 @@ the capacitance-only extraction of `layout/extract.toml` with the fingers of
 each device merged by `tools/merge_fingers.tcl` into one finger with m and mult
 equal to the finger count, which keeps the kit's width-dependent corner shift
 and mismatch area of the drawn fingers, and with each resistor's heads put back
-as fixed resistors, as the resistive extraction has them. `make merge-check`
+as fixed resistors, as the resistive extraction has them. The source wiring
+that the two halves of a pair share carries their differential current and
+degenerates each half (1.48 ohm for the input pair and 1.86 ohm for the
+second pair, with every finger carrying an equal share), which cost 0.6 dB of
+the chain's gain at ss_cold, so the merged netlist puts it back as a fixed
+resistor at each half's sources. `tools/wire_ohms.py` prints both the heads
+and the source wiring. `make merge-check`
 and `make resistive-check` compare it with Magic's per-finger netlist and with
 the resistive extraction; their tables are in the datasheet.
 
