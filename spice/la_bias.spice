@@ -13,7 +13,7 @@ xrg main vbn sky130_fd_pr__res_generic_po w=1 l=2   ; 100 ohm to the sink gates
 
 * low-density diode for the stage tails
 xmpl low up vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmn1 low vbl vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.68 pd=790.08 ps=810.66   ; low density, because 2kT/q adds to the tail vdsat hot
+xmn1 low vbl vss vss sky130_fd_pr__nfet_01v8 w=704 l=0.5 nf=88 ad=102.08 as=104.4 pd=724.24 ps=744.82   ; low density, because 2kT/q adds to the tail vdsat hot; 704 rather than 768 gives the tails 9% more current for bandwidth, which the first tail at vtt 0.95 V still carries with 60 mV over vdsat
 xrgl low vbl sky130_fd_pr__res_generic_po w=1 l=2
 
 * driver diode, at the stage tails' density
