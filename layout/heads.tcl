@@ -17,6 +17,20 @@ namespace eval heads {
     # through it, so it degenerates each half, and the merged netlist puts it
     # back beside the pair's sources (tools/wire_ohms.py prints it).
     variable sources {s1 1.48 s2 1.86}
+
+    # Ohms in front of the gates on a net, wiring and gate poly as extracted
+    # on stage 1 and the first level shifter (tools/wire_ohms.py), which the
+    # merged netlist puts back: from a pin to the input pair, from a level
+    # shifter's output to the next input pair (37.9 ohm of it gate), from a
+    # pair drain to the second pair, from a stage output to its level
+    # shifter, and from a tap to its feedback followers (6.57 ohm of it gate).
+    variable gates {
+        inp 67.25 inn 67.25
+        f1p 53.8 f1n 53.8 f2p 53.8 f2n 53.8
+        xp 38.25 xn 38.25 x2p 38.25 x2n 38.25 x3p 38.25 x3n 38.25
+        s1p 20.2 s1n 20.2 s2p 20.2 s2n 20.2 s3p 20.2 s3n 20.2
+        xs1.tp 9.49 xs1.tn 9.49 xs2.tp 9.49 xs2.tn 9.49 xs3.tp 9.49 xs3.tn 9.49
+    }
 }
 
 # per end, linear in 1/w between the measured widths
@@ -51,4 +65,13 @@ proc heads::source_ohms {local} {
         return {}
     }
     return [dict get $sources $local]
+}
+
+# wiring in front of the gates on one net, or nothing
+proc heads::gate_ohms {net} {
+    variable gates
+    if {![dict exists $gates $net]} {
+        return {}
+    }
+    return [dict get $gates $net]
 }

@@ -13,7 +13,9 @@
 # so one probe serves both views. The source end of each half of a stage's
 # pair is moved onto a node of its own, joined to the tail net through the
 # wiring that the two halves' sources share in Magic's resistive extraction
-# (layout/heads.tcl), which degenerates each half. Capacitors are kept as Magic wrote them.
+# (layout/heads.tcl), which degenerates each half. The gates on the signal
+# nets that layout/heads.tcl lists sit behind the wiring and gate poly measured
+# in front of them, one fixed resistor a net. Capacitors are kept as Magic wrote them.
 # --keep-fingers writes every finger as its own device with the same heads
 # and names, for comparing the merged netlist with Magic's.
 
@@ -164,6 +166,16 @@ proc merge {lines instances {keep 0}} {
             if {$node ni $joined} {
                 lappend joined $node
                 lappend result [format "Rsource_%s %s %s %.6g" [string map {. _} $node] $node $tail $ohms]
+            }
+        }
+        set gate [lindex $nets 1]
+        set ohms [heads::gate_ohms $gate]
+        if {$ohms ne ""} {
+            set inner ${gate}_gate
+            lset nets 1 $inner
+            if {$inner ni $joined} {
+                lappend joined $inner
+                lappend result [format "Rgate_%s %s %s %.6g" [string map {. _} $gate] $gate $inner $ohms]
             }
         }
         lappend result [format "Xm%d %s %s w=%.6g l=%.6g nf=1 m=%d mult=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
