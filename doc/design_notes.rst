@@ -473,7 +473,8 @@ unit at both ends, the feedback followers are 80 fingers of 4 um, and each
 tap leaves its resistor through a via array onto wide metal. The tap to its
 gates measures 9.5 ohm as extracted (6.6 ohm of gate and 2.9 ohm of wiring),
 and the variation at ss_cold fell to 23.2 ps with the wiring of that
-revision.
+revision and to 20.6 ps with the final wiring and resistor set
+(``signoff sim signoff/drawn_chain.toml ac``, 2026-12-22).
 
 Trim cells and switches out of saturation
 -----------------------------------------
@@ -547,3 +548,51 @@ offsets, codes, residuals and step ratios came out the same to the printed
 digits, in about a third of the time. The dac testbench also spends its time
 in dc points (about 0.12 s a point) and not in re-parsing the circuit for
 each code: the code sources altered in place gave the same run time.
+
+Bandwidth lost to wide wiring
+-----------------------------
+
+The first layout without the gate resistance drew the loop nets, the pair
+drains and the stage outputs on 1.2 um lines and the follower outputs on
+1.6 um, and put the input pairs on 32 fingers. Its resistive chain gave
+1.398 GHz at ss_cold, under the specification's 1.5 GHz, because the added
+capacitance (xp 38.8 to 54.5 fF, stage outputs 43.6 to 54.0 fF, follower
+outputs 116 to 161 fF) took what the peaking had given. Scaling each group's
+extracted capacitance back in the merged netlist at ss_cold showed that xp
+costs about 0.33% of bandwidth a fF, the stage outputs 0.2% and the follower
+outputs 0.02%. The pairs are back on 16 fingers, the input pair's drain
+tracks 0.4 um tall, and xp and the stage outputs run on 0.5 and 0.6 um lines
+(xp 40.7 fF).
+
+Merged netlist against the resistive extraction
+-----------------------------------------------
+
+With the heads in place the merged netlist still gave 0.8 to 1.4 dB more gain
+than the resistive extraction, up to 9.4% more bandwidth and 2.3 ps less
+group delay variation. Shorting the wiring of one net group at a time put the
+gain on the pairs' shared source wiring, which carries the differential
+current and degenerates each half (1.48 ohm for the input pair and 1.86 ohm
+for the second pair with each finger carrying an equal share, 0.62 and
+0.77 ohm with the sources tied). The bandwidth and group delay came from the
+wiring and gate poly in front of the signal gates: 53.8 ohm from a level
+shifter to the next input pair, 38.3 ohm from a pair drain to the second
+pair, 20.2 ohm from a stage output to its level shifter, 67.3 ohm from a pin
+to the input pair and 9.5 ohm from a tap to its feedback followers. The merged
+netlist carries each of them as a fixed resistor (``layout/heads.tcl``), and
+agrees with the resistive extraction within 0.4 dB, 4.9% of bandwidth and
+1.4 ps at the five corners (``signoff/drawn_chain.toml`` and the ac testbench
+of ``signoff/raklim.toml``, 2026-12-22).
+
+Resistor set and tails solved again on the drawn chain
+------------------------------------------------------
+
+Without the loops' series resistance their peaking went too, and the merged
+chain gave 1.505 GHz at ss_cold and 27.4 ps at ss_hot with the stage-1 sinks
+on vbs. Each change alone, on the merged netlist at ss_cold: Rf from 254 to
+230 ohm gave 3.3% more bandwidth for 1.6 dB, R2 from 222 to 200 ohm 0.7% and
+4 ps less variation for 2.1 dB, R1 from 60 to 50 ohm 10 ps less variation but
+9.5% less bandwidth, and the stage tails 9% up 4.4% more bandwidth and 2.4 dB
+more gain, at 11 mV of the first tail's margin at fs_cold. The set kept is
+Rf 230 ohm, R1 55 ohm and the tails 9% up: on the resistive extraction
+1.539 GHz and 23.7 ps at ss_hot and 33.5 dB at fs_cold, with 60.7 mV of tail
+margin. The design's own 1.65 GHz stays open.

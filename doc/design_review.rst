@@ -478,7 +478,10 @@ second review of the plan after them.
        1.44 GHz at ss_cold. The rest of the signal wiring cost about 11% of
        bandwidth, which the merged netlist did not hold.
      - serious
-     - WIRING_FIX
+     - xp and the stage outputs, where a fF costs 0.33 and 0.2% of bandwidth,
+       run on 0.5 and 0.6 um lines. The wiring and gate poly in front of
+       every signal gate, and the pairs' shared source wiring, are measured
+       and carried into the merged netlist as fixed resistors.
      - bandwidth and gdv rows of ``signoff/drawn_chain.toml``; agreement
        table
    * - 49
