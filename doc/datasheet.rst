@@ -295,13 +295,15 @@ trim and must stay under 1 mV.
    :alt: untrimmed and residual offset of each mismatch sample, with the 1 mV limit
 
 ``make offset-sweep`` runs the untrimmed offset over 50 samples at tt outside
-CI. Its run of 2026-12-22 on the final circuit gave a mean of -0.45 mV and a
+CI. Its run of 2026-12-22, which predates the present revision of the drawn
+core, the stage-1 sinks and the resistor set and was not repeated, gave a mean of -0.45 mV and a
 sigma of 2.49 mV, from -6.51 to +4.74 mV, and the trim range from code 32 to
 the nearer end (at least 15.48 mV at the five corners) covers every sample.
 
 ``signoff sim signoff/raklim.toml cal --corner fs_cold --samples 8`` runs the
 whole circuit over 8 mismatch samples at fs_cold, where the gain is lowest, on
-the extracted core. Its run of 2026-12-22 gave a swing of 335 to 407 mVppd, an
+the extracted core. Its run of 2026-12-22, which predates the present revision
+and was not repeated, gave a swing of 335 to 407 mVppd, an
 eye of 97.2 to 99.0%, no bit errors, a residual of 0.03 to 0.39 mV and a supply
 current of 14.9 to 15.9 mA.
 
@@ -311,7 +313,9 @@ Crossings
 ``make crossings`` runs the ac, stab, dac, eye, cal (no mismatch) and short
 testbenches at the crossings of the operating ranges in ``tb/crossings.toml``,
 outside CI, on the same merged netlist of the drawn core as the sign-off run.
-The table is from its run of 2026-12-22 on the final circuit. vtt is 0.95 V at
+The table is from its run of 2026-12-22, which predates the present revision
+of the drawn core, the stage-1 sinks and the resistor set and was not
+repeated on it. vtt is 0.95 V at
 the slow cold crossing and 1.05 V at the others. Figures in bold miss their
 row.
 
@@ -448,7 +452,9 @@ Records of the drawn core
 
 ``make merge-check`` runs ac and eye at ss_cold and fs_cold on the merged
 netlist and on Magic's extraction finger by finger, both with the resistor
-heads as fixed resistors. Its run of 2026-12-22 on the final circuit:
+heads as fixed resistors. Its run of 2026-12-22 predates the present revision
+of the drawn core and of the merge (which now carries the pairs' source wiring
+and the wiring in front of the signal gates) and was not repeated:
 
 .. list-table::
    :header-rows: 1

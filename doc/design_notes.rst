@@ -579,7 +579,7 @@ shifter to the next input pair, 38.3 ohm from a pair drain to the second
 pair, 20.2 ohm from a stage output to its level shifter, 67.3 ohm from a pin
 to the input pair and 9.5 ohm from a tap to its feedback followers. The merged
 netlist carries each of them as a fixed resistor (``layout/heads.tcl``), and
-agrees with the resistive extraction within 0.4 dB, 4.9% of bandwidth and
+agrees with the resistive extraction within 0.47 dB, 4.9% of bandwidth and
 1.4 ps at the five corners (``signoff/drawn_chain.toml`` and the ac testbench
 of ``signoff/raklim.toml``, 2026-12-22).
 
