@@ -87,7 +87,7 @@ The pins are those of the raklim subcircuit in ``spice/raklim.spice``.
      - input
      - current input
      - pfet diode to vdd
-     - reference of the trim DAC, 35 uA at 27 C drawn out of the pin
+     - reference of the trim DAC, 36.4 uA at 27 C drawn out of the pin
    * - code5 to code0
      - input
      - digital
@@ -127,7 +127,7 @@ Operating conditions
      - 100 uA at 27 C, PTAT: 50 mV at 27 C, proportional to absolute
        temperature, over a res_high_po resistor
    * - itrim
-     - 35 uA at 27 C: 0.245 V at 27 C, a third of it PTAT, over a
+     - 36.4 uA at 27 C: 0.255 V at 27 C, a third of it PTAT, over a
        res_high_po resistor
    * - Load
      - 100 fF between outp and outn

@@ -596,3 +596,13 @@ more gain, at 11 mV of the first tail's margin at fs_cold. The set kept is
 Rf 230 ohm, R1 55 ohm and the tails 9% up: on the resistive extraction
 1.539 GHz and 23.7 ps at ss_hot and 33.5 dB at fs_cold, with 60.7 mV of tail
 margin. The design's own 1.65 GHz stays open.
+
+Trim range after the tails went up
+----------------------------------
+
+With the stage tails 9% up, gm1 rose and the trim step fell by about 5%, so
+the range from code 32 fell to 14.75 mV at ff_cold and 14.87 mV at tt
+against the design's own 15.2 mV. The trim reference is now 0.255 V at 27 C
+instead of 0.245 V (36.4 uA of itrim), which gives 15.37 mV at ff_cold with
+the largest step at 0.573 mV (fs_cold). The stage-1 sinks follow the same
+reference, so their ratio to the trim current did not move.

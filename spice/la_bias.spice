@@ -25,7 +25,7 @@ xmn2 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=96 ad=111.36 as=113.
 
 * pmos diode for the trim dac, fed by itrim
 xrt itrim vbp vss sky130_fd_pr__res_high_po w=1 l=2   ; 1 kohm filters the dac gate line
-xmp0_0 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 16 dac units, 4/4 as the trim cells, 2.2 uA a unit from 35 uA of itrim at tt
+xmp0_0 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 16 dac units, 4/4 as the trim cells, 2.28 uA a unit from 36.4 uA of itrim at tt
 xmp0_1 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0_2 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0_3 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -3,9 +3,9 @@ bptat ptat 0 v=0.05*(temper+273.15)/300.15
 xrbias ptat rsense 0 sky130_fd_pr__res_high_po w=4 l=4.89
 vrsense rsense 0 0
 
-* trim reference, drawn out of itrim: a voltage over a kit res_high_po resistor, 0.245 V at 27 C
+* trim reference, drawn out of itrim: a voltage over a kit res_high_po resistor, 0.255 V at 27 C
 * with a third of it ptat, so the trim step follows gm1 of the moderately inverted stage-1 pair
-bflat flat 0 v=0.245*(2/3+1/3*(temper+273.15)/300.15)
+bflat flat 0 v=0.255*(2/3+1/3*(temper+273.15)/300.15)
 xrtrim flat tsense 0 sky130_fd_pr__res_high_po w=2 l=41.7
 vtsense tsense 0 0
 

@@ -20,7 +20,7 @@ no offset-cancellation loop, so its group delay is flat down to DC.
                                  raklim_cal  <-- dec -- strongarm <-- rc_lpf <--------------------------------+
         short <--------------------+  clk 100 MHz, rst_n      ^ cmp_clk
  ibias (100 uA at 27 C, PTAT over res_high_po) -> la_bias -> vbl, vbd, vbn (stage tails, driver tail, sinks)
- itrim (35 uA at 27 C, a third PTAT, over res_high_po) -> la_bias -> vbp (trim_dac), vbs (stage-1 follower sinks)
+ itrim (36.4 uA at 27 C, a third PTAT, over res_high_po) -> la_bias -> vbp (trim_dac), vbs (stage-1 follower sinks)
 ```
 
 ## Results
