@@ -325,12 +325,15 @@ into `build/stab/` for the stab testbench.
 
 ## Status
 
-`signoff/la_core.toml` ends in `SIGNOFF PASS`. `signoff/raklim.toml` ends in
-`SIGNOFF OPEN`: every locked row is met at the five corners with the merged
-netlist of the drawn core, and what is not met is listed in `signoff/pending`
-with its figure and reason: the design's own bandwidth margin, the group delay
-of the drawn core on its resistive extraction, and the trim range at the ff
-high-resistor crossings.
+`signoff/la_core.toml` and `signoff/drawn_chain.toml` end in `SIGNOFF PASS`.
+`signoff/raklim.toml` ends in `SIGNOFF OPEN`: every locked row is met at the
+five corners with the merged netlist of the drawn core, the whole chain meets
+the specification's gain, bandwidth and group delay rows on the resistive
+extraction of the drawn core, and what is not met is listed in
+`signoff/pending` with its figure and reason: the design's own bandwidth
+margin, the trim range at the ff high-resistor crossings, and the schematic
+run of a configuration that holds the drawn core (a tool row, with
+`tb/schematic.toml` standing in).
 
 Four planted faults are in place, each a patch that signoff applies to a copy:
 
