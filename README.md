@@ -78,13 +78,13 @@ core, rebuilt from the same run by `make datasheet`.
 | Routing DRC and antenna violations | 0 | 0 | met |
 | Core area of the routed search logic (stretch) | none | 1783 um2, 71 cells | reported |
 
-The merged netlist gives Magic's per-finger figures within 0.11%
-(`make merge-check`), but it does not yet give the group delay of the drawn
-core: on la_core's resistive extraction the whole chain varies by 36.0 ps at
-tt and 34.4 ps at fs_cold, because the vdd strap couples the stages
-(`make resistive-check`, `drawn_core_group_delay` in `signoff/pending`). The
-design's own bandwidth margin (1.65 GHz) is missed at the slow corners and the
-trim range at the ff high-resistor crossings, both listed there too.
+The whole chain with la_core from its resistive extraction (rails, gate poly,
+resistor heads and wiring as drawn) meets the gain, bandwidth and group delay
+rows at every corner in `signoff/drawn_chain.toml`, and the merged netlist
+agrees with it within the tolerances of 0.5 dB, 5% of bandwidth and 2 ps
+(the table is in the datasheet). The design's own bandwidth margin (1.65 GHz)
+is missed at the slow corners and the trim range at the ff high-resistor
+crossings, both listed in `signoff/pending`.
 
 ## Cells
 
