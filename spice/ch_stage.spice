@@ -8,8 +8,8 @@ xm1t s1 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.
 
 * feedback resistors
 * Lengths include the drawn heads, so the layout draws each body shorter by them.
-xrfp fp xp sky130_fd_pr__res_generic_po w=8 l=38.174   ; rf 230 ohm, solved on the drawn chain for bandwidth at the slow corners; 8 um wide because its mismatch sets the offset drift that the held trim must follow
-xrfn fn xn sky130_fd_pr__res_generic_po w=8 l=38.174
+xrfp fp xp sky130_fd_pr__res_generic_po w=10 l=47.718   ; rf 230 ohm, solved on the drawn chain for bandwidth at the slow corners; 10 um wide because its mismatch sets the offset drift that the held trim must follow
+xrfn fn xn sky130_fd_pr__res_generic_po w=10 l=47.718
 
 * second pair, cascoded
 xm3 cp xp s2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22   ; wide enough to win back the headroom that rf and the cascode take
@@ -19,9 +19,9 @@ xm4c outn vdd cn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.
 xm3t s2 vbl vss vss sky130_fd_pr__nfet_01v8 w=1920 l=0.5 nf=192 ad=278.4 as=281.3 pd=1975.68 ps=1996.26   ; low density, because 2kT/q adds to vdsat hot
 
 * loads
-xr1p vdd tp sky130_fd_pr__res_generic_po w=16 l=18.257   ; r1 55 ohm sets the follower loop gain, below the first set's 60 to take the peaking out of the group delay hot; 16 um wide, where its heads, fixed over corner and temperature, are near half of it
+xr1p vdd tp sky130_fd_pr__res_generic_po w=16 l=17.925   ; r1 54 ohm sets the follower loop gain, below the first set's 60 to take the peaking out of the group delay hot; 16 um wide, where its heads, fixed over corner and temperature, are near half of it
 xr2p tp outp sky130_fd_pr__res_generic_po w=4 l=18.41   ; r2 222 ohm, r2/r1 near 4 for a flat group delay
-xr1n vdd tn sky130_fd_pr__res_generic_po w=16 l=18.257
+xr1n vdd tn sky130_fd_pr__res_generic_po w=16 l=17.925
 xr2n tn outn sky130_fd_pr__res_generic_po w=4 l=18.41
 
 * feedback followers
