@@ -592,10 +592,17 @@ on vbs. Each change alone, on the merged netlist at ss_cold: Rf from 254 to
 230 ohm gave 3.3% more bandwidth for 1.6 dB, R2 from 222 to 200 ohm 0.7% and
 4 ps less variation for 2.1 dB, R1 from 60 to 50 ohm 10 ps less variation but
 9.5% less bandwidth, and the stage tails 9% up 4.4% more bandwidth and 2.4 dB
-more gain, at 11 mV of the first tail's margin at fs_cold. The set kept is
-Rf 230 ohm, R1 55 ohm and the tails 9% up: on the resistive extraction
-1.539 GHz and 23.7 ps at ss_hot and 33.5 dB at fs_cold, with 60.7 mV of tail
-margin. The design's own 1.65 GHz stays open.
+more gain, at 11 mV of the first tail's margin at fs_cold. Rf 230 ohm,
+R1 55 ohm and the tails 9% up gave 1.539 GHz and 23.7 ps at ss_hot and
+33.5 dB at fs_cold on the resistive extraction, with 60.7 mV of tail margin,
+but the held trim missed 1 mV on one of 8 samples (1.10 mV at ss_cold, its
+code found cold two steps from the one found hot), because the shorter Rf
+body has more mismatch. Rf is now 10 um wide, which brought the held trim to
+0.71 mV over the 8 samples, and its larger area added enough capacitance to
+lift the merged netlist's variation at ss_hot to 25.3 ps, so R1 is 54 ohm.
+The resistive chain then gives 1.502 GHz and 23.3 ps at ss_hot, the
+tightest of the corners and only just over the specification's 1.5 GHz. The
+design's own 1.65 GHz stays open.
 
 Trim range after the tails went up
 ----------------------------------
