@@ -578,10 +578,12 @@ wiring and gate poly in front of the signal gates: 53.8 ohm from a level
 shifter to the next input pair, 38.3 ohm from a pair drain to the second
 pair, 20.2 ohm from a stage output to its level shifter, 67.3 ohm from a pin
 to the input pair and 9.5 ohm from a tap to its feedback followers. The merged
-netlist carries each of them as a fixed resistor (``layout/heads.tcl``), and
-agrees with the resistive extraction within 0.47 dB, 4.9% of bandwidth and
-1.4 ps at the five corners (``signoff/drawn_chain.toml`` and the ac testbench
-of ``signoff/raklim.toml``, 2026-12-22).
+netlist carries each of them as a fixed resistor (``layout/heads.tcl``). In
+the CI run of 2026-12-22 (``signoff/drawn_chain.toml`` and the ac testbench of
+``signoff/raklim.toml``) it agrees with the resistive extraction within
+0.34 dB and 1.43 ps at the five corners and within 4.63% of bandwidth at four
+of them. At ff_cold its bandwidth is 5.52% higher, over the 5% tolerance, and
+that item is listed in signoff/pending.
 
 Resistor set and tails solved again on the drawn chain
 ------------------------------------------------------
