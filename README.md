@@ -26,51 +26,65 @@ no offset-cancellation loop, so its group delay is flat down to DC.
 ## Results
 
 The figures below are those of `.ci/run` on a fresh clone of this project on
-2026-12-22 (`signoff run` on `signoff/raklim.toml` and `signoff/la_core.toml`,
-13 minutes 23 seconds of wall time and 86 CPU minutes on 8 cores). la_core is
-simulated from its drawn layout: Magic's capacitance-only extraction with the
-fingers of each device merged into one finger with m and mult and the resistor
-heads put back as fixed resistors (see Layout). Every other cell is its
-schematic, and signoff labels every row "on the schematic" whatever was
-simulated. The phase margin comes from loop-break copies of the schematics,
-the model row compares the real-number model with the extracted chain, the
-logic rows come from Icarus and the flow rows from the routed block. The core
-row is la_core alone on its resistive extraction. `doc/datasheet.rst` holds
-every row at every corner with the conditions, the model's parameters, the
-offsets of each sample, the plots, the crossings and the records of the drawn
-core, rebuilt from the same run by `make datasheet`.
+2026-12-22 (`signoff run` on `signoff/drawn_chain.toml`, `signoff/la_core.toml`
+and `signoff/raklim.toml`, 21 minutes 44 seconds of wall time and 112 CPU
+minutes of user time under `time` on an otherwise idle 8-core machine). la_core
+is simulated from its drawn layout: Magic's capacitance-only extraction with
+the fingers of each device merged into one finger with m and mult, and the
+resistor heads, the pairs' source wiring and the wiring in front of the signal
+gates put back as fixed resistors (see Layout). The rows marked resistive
+extraction are the whole chain with la_core from Magic's extraction with wire
+resistance. Every other cell is its schematic, and signoff labels every row
+"on the schematic" whatever was simulated. The phase margin comes from
+loop-break copies of the schematics, the model row compares the real-number
+model with the extracted chain, the logic rows come from Icarus and the flow
+rows from the routed block. The core row is la_core alone on its resistive
+extraction. `doc/datasheet.rst` holds every row at every corner with the
+conditions, the model's parameters, the offsets of each sample, the plots, the
+crossings and the records of the drawn core, rebuilt from the same run by
+`make datasheet`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Differential gain | at least 30 dB | 41.1 | 36.3 | 42.9 | 40.2 | 34.4 | met |
-| -3 dB bandwidth | at least 1.5 GHz | 1.98 | 1.56 | 1.58 | 2.41 | 2.05 | met |
-| Group delay variation, 1 MHz to 1 GHz | at most 25 ps | 15.2 | 19.3 | 22.3 | 10.4 | 13.8 | met |
+| Differential gain | at least 30 dB | 40.6 | 35.5 | 42.1 | 39.8 | 33.7 | met |
+| -3 dB bandwidth | at least 1.5 GHz | 1.92 | 1.57 | 1.56 | 2.30 | 1.99 | met |
+| Group delay variation, 1 MHz to 1 GHz | at most 25 ps | 17.0 | 21.7 | 24.5 | 12.2 | 15.4 | met |
+| Differential gain, resistive extraction of the drawn core (own row) | at least 30 dB | 40.4 | 35.4 | 41.9 | 39.5 | 33.5 | met |
+| -3 dB bandwidth, resistive extraction (own row) | at least 1.5 GHz | 1.837 | 1.510 | 1.502 | 2.177 | 1.901 | met |
+| Group delay variation, resistive extraction (own row) | at most 25 ps | 16.7 | 20.2 | 23.3 | 12.4 | 14.8 | met |
 | Phase margin of the follower loops | at least 45 deg | 180 | 180 | 180 | 180 | 180 | met, loop gain under 0 dB |
-| Output swing, 2 Gb/s PRBS7 of 10 mVppd | at least 300 mVppd | 696 | 474 | 917 | 599 | 389 | met |
-| Vertical eye, 2 Gb/s | at least 70 % | 98.9 | 98.6 | 98.8 | 98.2 | 99.0 | met |
-| Vertical eye, 2.5 Gb/s (stretch) | at least 50 % | 97.4 | 98.4 | 98.7 | 98.4 | 96.6 | met |
-| Largest trim step at the pins | at most 0.6 mV | 0.510 | 0.538 | 0.524 | 0.506 | 0.580 | met |
+| Output swing, 2 Gb/s PRBS7 of 10 mVppd | at least 300 mVppd | 694 | 460 | 905 | 596 | 373 | met |
+| Vertical eye, 2 Gb/s | at least 70 % | 98.3 | 98.8 | 98.5 | 98.2 | 98.8 | met |
+| Vertical eye, 2.5 Gb/s (stretch) | at least 50 % | 96.9 | 98.8 | 98.7 | 97.7 | 96.4 | met |
+| Vertical eye at 400 mVppd (own row) | at least 70 % | 98.7 | 98.4 | 98.4 | 99.1 | 98.6 | met |
+| Bit errors at 400 mVppd (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Zero-crossing spread at 400 mVppd (own row) | at most 25 ps | 14.1 | 21.1 | 23.8 | 7.9 | 10.7 | met |
+| Vertical eye at 800 mVppd (own row) | at least 70 % | 98.7 | 98.5 | 98.4 | 99.0 | 98.6 | met |
+| Bit errors at 800 mVppd (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Zero-crossing spread at 800 mVppd (own row) | at most 25 ps | 14.6 | 21.2 | 24.9 | 8.2 | 11.0 | met |
+| Largest trim step at the pins | at most 0.6 mV | 0.504 | 0.529 | 0.518 | 0.501 | 0.573 | met |
 | Bit errors after the power-up trim, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current, vdd and vtt | at most 24 mA | 17.3 | | | | | met |
-| Noise at the pins to 2 GHz, from .noise (stretch) | at most 400 uVrms | 155 | 157 | 176 | 140 | 160 | met |
-| Model bandwidth against the chain's | at most 10 % | 0.55 | 0.96 | 0.79 | 1.33 | 0.83 | met |
-| la_core alone, resistive extraction (own row) | at least 25 dB | 33.3 | 28.9 | 34.2 | 33.1 | 27.9 | met |
-| Gain margin (own row) | at least 33 dB | 41.1 | 36.3 | 42.9 | 40.2 | 34.4 | met |
-| Bandwidth margin (own row) | at least 1.65 GHz | 1.98 | 1.56 | 1.58 | 2.41 | 2.05 | open, in `signoff/pending` |
-| Swing margin (own row) | at least 330 mVppd | 696 | 474 | 917 | 599 | 389 | met |
-| Smallest tail margin (own row) | at least 50 mV | 242 | 107 | 93 | 354 | 70 | met |
-| Trim range from code 32 (own row) | at least 15.2 mV | 15.64 | 16.42 | 16.12 | 15.48 | 17.66 | met |
-| Smallest trim cell margin (own row) | at least 50 mV | 160 | 152 | 170 | 144 | 134 | met |
+| Supply current, vdd and vtt | at most 24 mA | 18.2 |  |  |  |  | met |
+| Noise at the pins to 2 GHz, from .noise (stretch) | at most 400 uVrms | 174 | 175 | 193 | 161 | 183 | met |
+| Model bandwidth against the chain's | at most 10 % | 0.86 | 0.50 | 0.87 | 0.57 | 0.34 | met |
+| la_core alone, resistive extraction (own row) | at least 25 dB | 32.0 | 27.5 | 32.8 | 31.8 | 26.3 | met |
+| Gain margin (own row) | at least 33 dB | 40.6 | 35.5 | 42.1 | 39.8 | 33.7 | met |
+| Bandwidth margin (own row) | at least 1.65 GHz | 1.92 | 1.57 | 1.56 | 2.30 | 1.99 | open, in `signoff/pending` |
+| Swing margin (own row) | at least 330 mVppd | 694 | 460 | 905 | 596 | 373 | met |
+| Smallest tail margin (own row) | at least 50 mV | 229 | 98 | 84 | 346 | 61 | met |
+| Trim range from code 32 (own row) | at least 15.2 mV | 15.49 | 16.16 | 15.94 | 15.37 | 17.48 | met |
+| Smallest trim cell margin (own row) | at least 50 mV | 171 | 161 | 182 | 155 | 144 | met |
+| Stage-1 sinks over the trim full scale (own row) | at least 1.5 | 1.77 | 1.99 | 1.89 | 1.63 | 1.93 | met |
 | Closed input short (own row) | at most 8 ohm | 3.2 | 3.0 | 5.0 | 2.3 | 2.9 | met |
-| Residual after a trim with the far end at -2 mV (own row) | at most 1 mV | 0.23 | 0.24 | 0.23 | 0.23 | 0.26 | met |
+| Residual after a trim with the far end at -2 mV (own row) | at most 1 mV | 0.23 | 0.23 | 0.23 | 0.23 | 0.26 | met |
 
 | Row over mismatch or of the logic | Limit | Figure | Status |
 |---|---|---|---|
-| Comparator offset, sigma of 20 samples at tt | at most 3 mV | 1.27 mV | met |
-| Residual offset after the trim, 8 samples at tt, far end at +2 mV | at most 1 mV | 0.03 to 0.40 mV | met |
-| Offset before the trim, 8 samples at tt (reported) | none | -1.7 to +5.9 mV | reported |
-| Trim held from -20 C to 105 C and back, 8 samples at ss_cold (own row) | at most 1 mV | 0.15 to 0.72 mV | met |
-| Trim step at 105 C over -20 C, 8 samples at ss_cold (own row) | 0.98 to 1.02 | 0.994 to 1.005 | met |
+| Comparator offset, sigma of 20 samples at tt | at most 3 mV | 1.62 mV | met |
+| Residual offset after the trim, 8 samples at tt, far end at +2 mV | at most 1 mV | 0.002 to 0.40 mV | met |
+| Offset before the trim, 8 samples at tt (reported) | none | -2.3 to +3.7 mV | reported |
+| Trim held from -20 C to 105 C and back, 8 samples at ss_cold (own row) | at most 1 mV | 0.10 to 0.71 mV | met |
+| Trim step at 105 C over -20 C, 8 samples at ss_cold (own row) | 0.98 to 1.02 | 0.999 to 1.009 | met |
 | Failed checks of the logic testbench | 0 | 0 | met |
 | Unknown outputs of raklim_cal after reset | 0 | 0 | met |
 | Setup slack, routed, slow and fast corners with a 5% derate | at least 0 ns | 6.10 ns | met |
@@ -80,11 +94,13 @@ core, rebuilt from the same run by `make datasheet`.
 
 The whole chain with la_core from its resistive extraction (rails, gate poly,
 resistor heads and wiring as drawn) meets the gain, bandwidth and group delay
-rows at every corner in `signoff/drawn_chain.toml`, and the merged netlist
-agrees with it within the tolerances of 0.5 dB, 5% of bandwidth and 2 ps
-(the table is in the datasheet). The design's own bandwidth margin (1.65 GHz)
-is missed at the slow corners and the trim range at the ff high-resistor
-crossings, both listed in `signoff/pending`.
+rows at every corner in `signoff/drawn_chain.toml`, with the bandwidth at
+ss_hot only just over 1.5 GHz. The merged netlist agrees with it within
+0.34 dB and 1.43 ps at every corner and within 4.63% of bandwidth at four
+corners, but gives 5.52% more bandwidth at ff_cold, over the 5% tolerance (the
+table is in the datasheet). The design's own bandwidth margin (1.65 GHz) is
+missed at the slow corners, and the trim range at the ff high-resistor
+crossings. All three are listed in `signoff/pending`.
 
 ## Cells
 
@@ -165,7 +181,7 @@ itself. Each stage is mirrored about its centre line, the pairs are
 interdigitated or cross-coupled between dummies, each tail and each cascode
 stands in a row of its own between dummies, and the load and feedback
 resistors of both sides stand side by side between dummies. The core is
-101.8 um by 762.4 um.
+109.8 um by 777.6 um.
 
 The kit contacts a gate shorter than 0.26 um at one end only, top and bottom
 in turn, and Magic's resistive extraction gives each finger's poly as one
@@ -260,7 +276,8 @@ Other targets:
 | `make test` | builds the logic, the loop-break copies and the layout, runs the Tcl tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` |
 
 `make stage GAIN=3.2 SWING=0.4` printed this on 2026-12-22 (schematic of
-ch_stage at tt, its tail from la_bias). The lengths are whole values, heads
+ch_stage at tt, its tail from la_bias), before the pairs and followers were
+redrawn and the tails raised; it was not run again since. The lengths are whole values, heads
 included:
 
     ch_stage sets for gain 3.2 and swing 0.4 Vppd, I0 0.94 mA
@@ -331,9 +348,10 @@ five corners with the merged netlist of the drawn core, the whole chain meets
 the specification's gain, bandwidth and group delay rows on the resistive
 extraction of the drawn core, and what is not met is listed in
 `signoff/pending` with its figure and reason: the design's own bandwidth
-margin, the trim range at the ff high-resistor crossings, and the schematic
-run of a configuration that holds the drawn core (a tool row, with
-`tb/schematic.toml` standing in).
+margin, the agreement of the merged netlist's bandwidth at ff_cold, the trim
+range at the ff high-resistor crossings, and the schematic run of a
+configuration that holds the drawn core (a tool row, with `tb/schematic.toml`
+standing in).
 
 Four planted faults are in place, each a patch that signoff applies to a copy:
 
