@@ -196,11 +196,12 @@ outputs on 0.6 um and the follower outputs, the longest nets of the core, on
 1.6 um. The follower outputs stay wide because their wiring and the input
 pairs' gates cost about 4% of bandwidth in the resistive extraction.
 
-Power runs along the whole height on straps of 69.4 um, vss on metal5 and vdd
+Power runs along the whole height on straps as wide as the rows, vss on metal5 and vdd
 on metal4, with both pins at half height, where the core must be fed. signoff's
 resistive extraction keeps one label of a connected net, so pins at both ends
 would be extracted as a rail fed from one end. Every tail and sink current
-lies within 2.7% of its value in the capacitance-only extraction.
+lay within 2.7% of its value in the capacitance-only extraction on the core
+before this revision, which was not checked again.
 
 A resistor's l in the netlist is its whole value, heads included. The body is
 drawn short by the two heads of `layout/heads.tcl`, measured in Magic's
