@@ -473,8 +473,8 @@ unit at both ends, the feedback followers are 80 fingers of 4 um, and each
 tap leaves its resistor through a via array onto wide metal. The tap to its
 gates measures 9.5 ohm as extracted (6.6 ohm of gate and 2.9 ohm of wiring),
 and the variation at ss_cold fell to 23.2 ps with the wiring of that
-revision and to 20.6 ps with the final wiring and resistor set
-(``signoff sim signoff/drawn_chain.toml ac``, 2026-12-22).
+revision and to 20.2 ps with the final wiring and resistor set (CI run of
+``signoff/drawn_chain.toml``, 2026-12-22), 23.3 ps at ss_hot.
 
 Trim cells and switches out of saturation
 -----------------------------------------
@@ -511,7 +511,7 @@ the run before it, and the PRBS7 zero crossings spread over 55 ps at tt and
 have to be sized cold, where the nearly flat trim current is largest against
 it, and would then carry about 1.6 times as much hot. The stage-1 sinks now
 mirror a 0.64/0.5 diode on a line of their own (vbs), fed by six trim units
-from vbp, and carry 1.64 to 1.99 times the trim full scale over the corners.
+from vbp, and carry 1.63 to 1.99 times the trim full scale over the corners.
 A 0.42 um diode needed only four units, but its mirror ratio moved from 23 to
 32 over the corners and left 1.50 at ff_cold. The zero crossings at 800 mVppd
 now spread over 16.4 ps at tt and 11.7 ps at fs_cold. The follower sources

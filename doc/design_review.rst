@@ -453,7 +453,7 @@ second review of the plan after them.
      - serious
      - The stage-1 sinks mirror a diode on their own line (vbs) fed by six
        trim units from vbp, so they follow the trim current over temperature
-       and carry 1.64 to 1.99 times its full scale into one side.
+       and carry 1.63 to 1.99 times its full scale into one side.
      - eye, bit-error and spread rows at 400 and 800 mVppd at every corner;
        sink_ratio row (dac testbench)
    * - 46
@@ -500,6 +500,7 @@ second review of the plan after them.
        dc sweep and a fine one around it, which gives the same figures in a
        third of the time (a dc point of the whole circuit costs about 0.2 s).
      - ``time bash .ci/run`` on a fresh clone, recorded in the README
+       (21.7 minutes and 112 CPU minutes on 8 cores with the new runs)
 
 Untrimmed offset over 50 samples
 --------------------------------
