@@ -514,7 +514,9 @@ mirror a 0.64/0.5 diode on a line of their own (vbs), fed by six trim units
 from vbp, and carry 1.63 to 1.99 times the trim full scale over the corners.
 A 0.42 um diode needed only four units, but its mirror ratio moved from 23 to
 32 over the corners and left 1.50 at ff_cold. The zero crossings at 800 mVppd
-now spread over 16.4 ps at tt and 11.7 ps at fs_cold. The follower sources
+now spread over 16.4 ps at tt and 11.7 ps at fs_cold on that revision, and
+over 14.6 ps at tt and 24.9 ps at ss_hot, the worst corner, on the final
+circuit (CI run of 2026-12-22). The follower sources
 swing over 73 mV at tt and no further through the longest run, and an edge
 after seven bits comes at most 2 ps later than one after five, where it came
 10 ps later at tt before. The stage-1 second tail gives up about
