@@ -46,7 +46,7 @@ xmp0_15 itrim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 * The stage-1 feedback followers must carry more than the trim dac puts into one side, so their
 * sinks follow the dac's own reference, not the ptat vbn. Every unit added here loads vbp, which
 * must settle within the reset, so a few units feed a narrow diode and the sinks mirror it up.
-xmsu_0 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six dac units, 13 uA at tt, for sinks of about 1.8 times the dac's full scale
+xmsu_0 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six dac units, 13.7 uA at tt, for sinks of about 1.8 times the dac's full scale
 xmsu_1 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsu_2 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsu_3 vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
