@@ -536,7 +536,15 @@ to the devices on that net part (``tools/wire_ohms.py`` on the resistive
 netlist), and each body is drawn so that body and heads give the designed
 value. R1 is 16 um wide. Its heads do not fall as one over the width, because
 about 8 ohm of each end is contact and strap, so they stay near half of R1,
-and a wider R1 buys little more.
+and a wider R1 buys little more. On the final layout (resistive netlist of
+the CI run of 2026-12-22, ``tools/wire_ohms.py``) Rf's heads at 10 um, which
+the table interpolates to 21.2 ohm, measure 21.9 and 23.5 ohm, so Rf is about
+233 ohm as drawn against 230, and R2's output-side head reads 44.2 ohm
+against the table's 40.9, about 1% of R2. The merged netlist carries the
+table's values, which is part of what separates it from the resistive run.
+The wiring in front of the signal gates, measured on the layout before the
+last resistor change, reads within 2.5% of its carried values on the final
+one (tap 9.69 against 9.49 ohm, pin 68.9 against 67.3 ohm).
 
 Comparator and held-trim benches over the CI budget
 ---------------------------------------------------
