@@ -191,10 +191,16 @@ The short opens after the last bit, and done rises 52 clocks after the reset
 is released. The code is then held.
 
 While the short is closed, trim_dac steers one more unit to stage-1 xp, which
-moves the output half a step down. The search therefore ends on the code
-nearest to zero offset rather than the one below it, and the unit is dumped to
-vss once the short opens, so the held code leaves at most half a step plus the
-comparator's offset referred to the pins.
+moves the output half a step down, and the unit is dumped to vss once the
+short opens. The search thus compares half a step below each trial code, so
+that on settled levels it rounds to the nearest code instead of truncating to
+the one below; the logic testbench checks this on the model. With rst_n
+released 200 ns after the biases are valid, the switch low level of trim_dac
+is still settling at the first decisions, and the search was seen to end one
+or more codes from the nearest one (whole-circuit runs on the schematics over
+mismatch samples at tt, ss_hot and ss_cold, which no testbench of the project
+repeats). Under that reset no bound of half a step plus the comparator's
+offset is given for the held code.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +210,9 @@ comparator's offset referred to the pins.
    * - Logic clock
      - 100 MHz
    * - Reset
-     - rst_n low for at least 200 ns after ibias and itrim are valid
+     - rst_n low for at least 200 ns after ibias and itrim are valid; at
+       that minimum the search can end one or more codes from the nearest
+       one (see above)
    * - Far end during the search
      - idle at up to +-2 mV at the open pins; the whole-circuit testbench
        (``tb/cal.sp``) holds it at +2 mV, the trim-only testbench
@@ -213,9 +221,10 @@ comparator's offset referred to the pins.
      - 32
 
 The closed short takes the far end's idle level below 0.2 mV. The trim-only
-testbench releases reset exactly 200 ns after the bias currents are valid, and
-the whole-circuit testbench releases it at 300 ns, about 280 ns after they are
-valid.
+testbench releases reset exactly 200 ns after the bias currents are valid, on
+the nominal sample only, and the whole-circuit testbench, which runs the
+mismatch samples of the residual row, releases it at 300 ns, about 280 ns
+after they are valid.
 
 Results
 -------
@@ -237,7 +246,11 @@ A mismatch row gives its worst sample and the number of samples (the range of
 the samples for a row without a limit), and a sigma row gives the sigma and its
 sample count. A row judged at fewer corners shows a dash at the others.
 Stretch rows are reported and gate nothing, and open rows are listed in
-``signoff/pending`` with their reasons.
+``signoff/pending`` with their reasons. The gain, bandwidth and group delay
+rows are taken from the input pins, v(outp) - v(outn) over v(inp) - v(inn),
+with the 50 ohm sources attached, so the roll-off of the input network seen
+from the source (the termination and the input capacitance of the short and
+of stage 1) is not in them.
 
 .. include:: datasheet/rows.rst
 

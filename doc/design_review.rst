@@ -501,6 +501,13 @@ second review of the plan after them.
        third of the time (a dc point of the whole circuit costs about 0.2 s).
      - ``time bash .ci/run`` on a fresh clone, recorded in the README
        (21.7 minutes and 112 CPU minutes on 8 cores with the new runs)
+   * - 51
+     - Reset released at its 200 ns minimum: trim_dac's switch low level
+       still settles during the first decisions, and mismatch samples ended
+       off the nearest code.
+     - minor
+     - None; residual row met; claim narrowed.
+     - none; cal releases reset at 300 ns
 
 Untrimmed offset over 50 samples
 --------------------------------

@@ -163,14 +163,24 @@ each bit from code5 down: six clocks to settle, one clock of cmp_clk, one clock
 to read dec, and the trial bit is cleared when dec is 1. The inputs are shorted
 from reset release until done rises, 52 clocks later. The short also drives
 trim_dac's search input, so the search runs half a step below the held code
-and ends on the nearest code, not the one below it.
+and, on settled levels, rounds to the nearest code rather than truncating to
+the one below (logic testbench, on the model); at the 200 ns minimum reset
+the transistor circuit need not (see Calibration conditions).
 
 ## Calibration conditions
 
 ibias and itrim are valid once vdd reaches 1.71 V, and rst_n is held low for at
-least 200 ns after that. The far end may idle at up to +-2 mV at the open pins
-during the search, which the short (at most 5.0 ohm at ss_hot) takes below
-0.2 mV. The code is held after the search over the whole temperature range.
+least 200 ns after that. At that minimum the switch low level of trim_dac is
+still settling at the first decisions, and the search was seen to end one or
+more codes from the nearest one (whole-circuit runs on the schematics over
+mismatch samples at tt, ss_hot and ss_cold, which no testbench of the project
+repeats), so no bound of half a step plus the comparator's offset is given
+under that reset. The residual row over mismatch samples is taken with rst_n
+released about 280 ns after the biases (cal testbench), and the trim
+testbench's own row at the minimum, on the nominal sample only. The far end
+may idle at up to +-2 mV at the open pins during the search, which the short
+(at most 5.0 ohm at ss_hot) takes below 0.2 mV. The code is held after the
+search over the whole temperature range.
 
 ## Layout
 
@@ -314,7 +324,7 @@ offset-sense path, and both bias currents come from `tb/bias.inc`.
 
 | Bench | Figures |
 |---|---|
-| ac | gain_db, bw_ghz, gdv_ps (1 MHz to 1 GHz), tail_margin_mv (smallest Vds over Vdsat of every tail and sink) |
+| ac | gain_db, bw_ghz, gdv_ps (1 MHz to 1 GHz), taken from the input pins with the 50 ohm sources attached, so the input network's roll-off seen from the source is not in them; tail_margin_mv (smallest Vds over Vdsat of every tail and sink) |
 | stab | phase_margin_deg and loop_peak_db, worst of the three stages opened at both follower gates, by voltage and current injection; 180 degrees when the loop gain stays under 0 dB |
 | noise | vn_uvrms referred to the pins, integrated to 2 GHz, an estimate from .noise |
 | eye | swing_mvppd, eye_pct, bit_errors and spread_ps (peak-to-peak spread of the zero crossings against the bit grid) of PRBS7 of amp_mv at the pins, 10 mVppd and bit_ps 500 by default |
