@@ -129,9 +129,9 @@ xmbn0 gaten0 gatep0 low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 
 * half-step shift while the search runs
 * One more unit goes to outn while search is high and is dumped to vss after it, so the search
-* compares half a step below the held code and, once low has settled, ends on the nearest code,
-* not the one below. With rst_n released 200 ns after the biases, low is still settling at the
-* first decisions and the search can end one or more codes from the nearest.
+* compares half a step below the held code and rounds rather than truncates (the logic testbench
+* checks this on the model). With rst_n released 200 ns after the biases, low is still settling at
+* the first decisions and the search can end one or more codes from the nearest.
 xmcs cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one unit, half a step at the pins
 xmss outn gates cs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; bit 0's switch, as it carries one unit
 xmsd vss gated cs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; dump, sized as the steering switch
